@@ -1,0 +1,54 @@
+hutch-vreg start-up and calibration at 0.1 mA
+.include ../ip/regulator.spice
+.include logic_io.spice
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+
+.param vdd=1.2
+.param iload=100u
+
+* supply ramp and bench reference
+vsupply vin 0 pwl(0 0 10u {vdd})
+vreference vref_source 0 dc 0.75
+rreference vref_source vref 10k
+
+* clock and power-on reset from the bench
+vclock clk_source 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
+rclock clk_source clk 1k
+vreset rst_source 0 pwl(0 0 10.25u 0 10.26u {vdd})
+rreset rst_source rst_n 1k
+
+xlogic vin 0 clk rst_n cal_out trim0 trim1 trim2 trim3 trim4 cal_en cal_clk done sar_io
+xdut vin 0 vout vref trim0 trim1 trim2 trim3 trim4 cal_en cal_clk cal_out regulator
+
+* 500 pF load and 0.1 mA that falls away below 50 mV
+xload0 vout 0 cap_cmim w=182.6u l=182.6u
+xload1 vout 0 cap_cmim w=182.6u l=182.6u
+xload2 vout 0 cap_cmim w=182.6u l=182.6u
+xload3 vout 0 cap_cmim w=182.6u l=182.6u
+xload4 vout 0 cap_cmim w=182.6u l=182.6u
+xload5 vout 0 cap_cmim w=182.6u l=182.6u
+xload6 vout 0 cap_cmim w=182.6u l=182.6u
+xload7 vout 0 cap_cmim w=182.6u l=182.6u
+xload8 vout 0 cap_cmim w=182.6u l=182.6u
+xload9 vout 0 cap_cmim w=182.6u l=182.6u
+vload_sense vout load 0
+bload load 0 i={iload}*tanh(max(v(load), 0)/0.05)
+
+.tran 10n 56u
+.meas tran vout_cal avg v(vout) from=50u to=54u
+.meas tran vout_peak max v(vout) from=0 to=56u
+.meas tran supply_current avg i(vsupply) from=50u to=54u
+.meas tran load_current avg i(vload_sense) from=50u to=54u
+.meas tran iq_ua param='(-supply_current - load_current)*1e6'
+
+.control
+set num_threads=1
+save v(vout) v(vin) v(rst_n) v(clk) v(cal_clk) i(vsupply) i(vload_sense)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat v(vout) v(vin) v(rst_n) v(clk) v(cal_clk)
+.endc
+.end

@@ -1,0 +1,76 @@
+Design review
+=============
+
+The plan was reviewed before design work began. Each case below was worked by hand or with a small numerical model against the plan, no circuit was simulated for it, and the plan was corrected before the blocks were designed. No limit of the specification was changed by the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 32 15
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Loop stability. A tail current near 6 times the base with a large Rc put the 0.1 mA crossover near 3.9 MHz, far above the output pole (below 1 MHz), and gave 11 to 44 degrees of margin at 5 mA.
+     - serious
+     - The crossover is held below the output pole by the OTA transconductance alone (2 uA tail, B = 1, Cc = 10 pF). Rc (about 1.5 kOhm) only moves the right-half-plane zero. The replica boost makes the tail track the pass device transconductance (N/K about 125).
+     - loop_gain bench, row phase_margin at 0.1 mA and 5 mA at every corner, with the crossover printed beside it
+   * - R2
+     - Supply rejection. With matched OTA output mirrors the pass gate does not follow vin, so rejection is about (15/16) A_OTA, which was 28.6 dB at 5 mA.
+     - serious
+     - Budget 46 dB or more for (15/16) A_OTA at 5 mA with the boosted tail, using long output devices.
+     - psrr bench, row psrr_1k
+   * - R3
+     - The startup run ended before the quiescent window, so iq_ua had no samples, and calibration settling to cycle 40 needs 50 us after reset.
+     - serious
+     - The startup run lasts 56 us, vout_cal and iq_ua are means over 50 to 54 us, and the search takes 30 cycles.
+     - startup bench, rows quiescent and calibration_cycles
+   * - R4
+     - A model with a linear transconductance and no gate capacitance gives a droop 13 to 20% below the transistors.
+     - serious
+     - The model carries the OTA current limit (tanh), the pass array gate capacitance, the boost cap and the replica delay.
+     - model bench, row model_droop (pending: the model is not built yet)
+   * - R5
+     - The boost cap acted on the tail, so a gate at ground during start-up drew 0.6 to 1.25 mA through the replica.
+     - minor
+     - An NMOS in series with the sense diode caps the replica branch near 60 uA.
+     - startup bench (startup_peak, quiescent), bias_start bench
+   * - R6
+     - The trim step is 0.42%, not 0.33%, and truncation is one-sided, so the accuracy sum was 1.19 to 1.24%.
+     - minor
+     - Preamp input devices of 50 um2 and a preamp gain of 10 or more bring the sum near 1.05%.
+     - startup bench, row calibrated_output with 10 samples at each corner
+   * - R7
+     - Fine segments one sixteenth of a unit long carry the full contact heads, so code 16 read 0.3 to 0.6% high.
+     - minor
+     - Every unit is 16 identical segments in series.
+     - startup bench, untrimmed_error at every corner
+   * - R8
+     - The quiescent sum left out the replica current and its share of the tail (4 to 8 uA).
+     - minor
+     - Added to the budget.
+     - startup bench, row quiescent
+   * - R9
+     - At 1.08 V only the PMOS of each transmission gate conducts, which put a pole near 11 MHz at fb.
+     - minor
+     - Gates sized for a fb pole above 50 MHz at the slow corner.
+     - loop_gain bench at ss_1p08V_m20C
+   * - R10
+     - An ideal 0.1 mA load pulled vout to about -0.8 V before the pass device conducted.
+     - minor
+     - The bench load current falls to zero as vout approaches 0 V.
+     - startup bench
+   * - R11
+     - In dropout at the fast corner vout rises 0.13 V/us, so the OTA must move about 6 pC of gate charge within 0.3 us once it wakes.
+     - minor
+     - The capped boost of 60 uA slews the gate in about 0.1 us.
+     - startup bench, row startup_peak
+   * - R12
+     - The CPU budget left out planted faults, the drawn blocks and the flow, and a fault on a sampled startup row reruns 33 runs.
+     - minor
+     - Budget per configuration, with circuit faults aimed at short benches.
+     - wall time of CI, recorded in the README
+
+Found to hold: the loop sign with fb on the non-inverting input, the search direction, the trim end points (0.750 and 0.853 V), the highest search voltage (about 0.83 V), settling at each trial, the calibration divider ratio (3 sigma under 0.1%), leakage at ff and 85 C against the 0.1 mA load, and headroom at ss, -20 C and 1.08 V.

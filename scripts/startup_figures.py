@@ -1,0 +1,132 @@
+#!/usr/bin/env python3
+"""Figures of the startup bench that ngspice's .meas cannot give: calibration cycles and the untrimmed error."""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+NOMINAL = 0.8
+BAND = 0.001
+WINDOW = (50e-6, 54e-6)
+UNTRIMMED_WINDOW = 200e-9
+
+
+class BadRecord(Exception):
+    pass
+
+
+def read_record(path):
+    lines = Path(path).read_text().split("\n")
+    rows = [line.split() for line in lines if line.strip()]
+    if len(rows) < 3:
+        raise BadRecord(f"{path}: no waveform")
+    names = [name.lower() for name in rows[0]]
+    columns = {name: [] for name in names}
+    for number, row in enumerate(rows[1:], 2):
+        if len(row) != len(names):
+            raise BadRecord(f"{path}:{number}: {len(row)} values under {len(names)} names")
+        try:
+            values = [float(word) for word in row]
+        except ValueError:
+            raise BadRecord(f"{path}:{number}: not a number in {' '.join(row)}") from None
+        if not all(map(math.isfinite, values)):
+            raise BadRecord(f"{path}:{number}: value not finite")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    time = columns.get("time")
+    if time is None or any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise BadRecord(f"{path}: time is missing or not rising")
+    return columns
+
+
+def column(record, name):
+    for key in (name, f"v({name})"):
+        if key in record:
+            return record[key]
+    raise BadRecord(f"no column {name} (only {', '.join(record)})")
+
+
+def crossings(time, signal, level, rising=True):
+    found = []
+    for index in range(1, len(time)):
+        before, after = signal[index - 1] - level, signal[index] - level
+        if (before < 0 <= after) if rising else (before > 0 >= after):
+            share = before / (before - after)
+            found.append(time[index - 1] + share * (time[index] - time[index - 1]))
+    return found
+
+
+def mean_between(time, signal, start, stop):
+    if not time[0] <= start < stop <= time[-1]:
+        raise BadRecord(f"window {start:g} to {stop:g} s lies outside the record")
+    area, points = 0.0, list(zip(time, signal))
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        low, high = max(t0, start), min(t1, stop)
+        if high <= low:
+            continue
+        slope = (v1 - v0) / (t1 - t0)
+        area += (high - low) * (v0 + slope * ((low + high) / 2 - t0))
+    return area / (stop - start)
+
+
+def settled_at(time, signal, target, band):
+    """The time after which the signal stays within target times (1 +- band)."""
+    low, high = target * (1 - band), target * (1 + band)
+    last = None
+    for index in range(len(time) - 1, -1, -1):
+        if not low <= signal[index] <= high:
+            last = index
+            break
+    if last is None:
+        return time[0]
+    if last == len(time) - 1:
+        raise BadRecord("the signal is outside its band at the end of the record")
+    edge = high if signal[last] > high else low
+    t0, t1, v0, v1 = time[last], time[last + 1], signal[last], signal[last + 1]
+    return t0 + (edge - v0) / (v1 - v0) * (t1 - t0)
+
+
+def figures(record):
+    time = record["time"]
+    vout, supply = column(record, "vout"), column(record, "vin")
+    half = [level / 2 for level in supply]
+    reset = crossings(time, [r - h for r, h in zip(column(record, "rst_n"), half)], 0.0)
+    clock = crossings(time, [c - h for c, h in zip(column(record, "clk"), half)], 0.0)
+    strobe = crossings(time, [c - h for c, h in zip(column(record, "cal_clk"), half)], 0.0)
+    if len(reset) != 1:
+        raise BadRecord(f"rst_n rises {len(reset)} times")
+    if not strobe:
+        raise BadRecord("cal_clk never rises")
+    periods = [later - earlier for earlier, later in zip(clock, clock[1:])]
+    if len(periods) < 4:
+        raise BadRecord("fewer than five clock edges")
+    period = sorted(periods)[len(periods) // 2]
+    calibrated = mean_between(time, vout, *WINDOW)
+    settled = settled_at(time, vout, calibrated, BAND)
+    cycles = max(0, math.ceil((settled - reset[0]) / period - 1e-9))
+    first = strobe[0]
+    untrimmed = mean_between(time, vout, first - UNTRIMMED_WINDOW, first)
+    return {
+        "cal_cycles": cycles,
+        "settle_us": (settled - reset[0]) * 1e6,
+        "untrimmed_error_pct": (untrimmed - NOMINAL) / NOMINAL * 100,
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("record", help="wrdata output with one time column and named vectors")
+    args = parser.parse_args(argv)
+    try:
+        found = figures(read_record(args.record))
+    except (BadRecord, OSError) as error:
+        print(f"startup_figures: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
