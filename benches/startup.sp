@@ -50,5 +50,8 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat v(vout) v(vin) v(rst_n) v(clk) v(cal_clk)
+* quit here, because batch mode would run the analysis a second time and the
+* co-simulated logic cannot be run twice
+quit
 .endc
 .end

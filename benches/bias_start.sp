@@ -1,0 +1,53 @@
+hutch-vreg bias core start-up on a 10 us supply ramp
+.include ../ip/ota.spice
+.include ../ip/adaptive_bias.spice
+.include ../ip/pass_device.spice
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+
+.param vdd=1.2
+
+* supply ramp from zero, reference present
+vsupply vin 0 pwl(0 0 10u {vdd})
+vreference reference 0 0.75
+rreference reference vref 10k
+
+* bias core with its loads: the ota tails on nbias and nboost, the replica on sense
+xbias vin 0 sense nbias nboost adaptive_bias
+xota vin 0 fb vref gate nbias nboost ota
+xpass vin gate vout sense pass_device
+cw_gate gate 0 60f
+cw_sense sense 0 20f
+cw_nbias nbias 0 30f
+cw_nboost nboost 0 20f
+
+* feedback and output load
+rtop vout fb 20k
+rbottom fb 0 300k
+xcl0 vout 0 cap_cmim w=182.6u l=182.6u
+xcl1 vout 0 cap_cmim w=182.6u l=182.6u
+xcl2 vout 0 cap_cmim w=182.6u l=182.6u
+xcl3 vout 0 cap_cmim w=182.6u l=182.6u
+xcl4 vout 0 cap_cmim w=182.6u l=182.6u
+xcl5 vout 0 cap_cmim w=182.6u l=182.6u
+xcl6 vout 0 cap_cmim w=182.6u l=182.6u
+xcl7 vout 0 cap_cmim w=182.6u l=182.6u
+xcl8 vout 0 cap_cmim w=182.6u l=182.6u
+xcl9 vout 0 cap_cmim w=182.6u l=182.6u
+bload vout 0 i=100u*tanh(v(vout)/0.05)
+
+* core current, read by one more unit on nbias with its drain held near the diode voltage
+xreadout readout nbias 0 0 sg13_lv_nmos w=1u l=2u
+vreadout readout 0 0.35
+
+.control
+set num_threads=1
+save v(vout) i(vreadout)
+tran 10n 15u 0 20n
+meas tran core_current avg i(vreadout) from=14u to=15u
+meas tran vout_peak max v(vout)
+let ibias_ua = -core_current*1e6
+print ibias_ua vout_peak
+.endc
+.end
