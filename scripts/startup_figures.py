@@ -89,15 +89,15 @@ def settled_at(time, signal, target, band):
 
 def figures(record):
     time = record["time"]
-    vout, supply = column(record, "vout"), column(record, "vin")
-    half = [level / 2 for level in supply]
-    reset = crossings(time, [r - h for r, h in zip(column(record, "rst_n"), half)], 0.0)
-    clock = crossings(time, [c - h for c, h in zip(column(record, "clk"), half)], 0.0)
-    strobe = crossings(time, [c - h for c, h in zip(column(record, "cal_clk"), half)], 0.0)
+    vout = column(record, "vout")
+    half = max(column(record, "vin")) / 2
+    reset = crossings(time, column(record, "rst_n"), half)
+    clock = crossings(time, column(record, "clk"), half)
     if len(reset) != 1:
         raise BadRecord(f"rst_n rises {len(reset)} times")
+    strobe = [edge for edge in crossings(time, column(record, "cal_clk"), half) if edge > reset[0]]
     if not strobe:
-        raise BadRecord("cal_clk never rises")
+        raise BadRecord("cal_clk never rises after reset")
     periods = [later - earlier for earlier, later in zip(clock, clock[1:])]
     if len(periods) < 4:
         raise BadRecord("fewer than five clock edges")

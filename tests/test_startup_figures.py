@@ -124,3 +124,14 @@ def test_printed_lines(tmp_path, capsys):
     assert figures.main([str(write(tmp_path / "l.dat", settling))]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
     assert int(printed["cal_cycles"]) == 27
+
+
+def test_strobe_glitch_before_reset_is_ignored(tmp_path):
+    def cal_clk(t):
+        return SUPPLY * (1e-6 <= t < 1.2e-6 or 23.0e-6 <= t < 24.0e-6)
+
+    def vout(t):
+        return 0.9 if t < 1.3e-6 else settling(t)
+
+    found = run(write(tmp_path / "m.dat", vout, cal_clk=cal_clk))
+    assert found["untrimmed_error_pct"] == pytest.approx(-1.25, abs=1e-3)
