@@ -2,6 +2,7 @@ hutch-vreg bias core start-up on a 10 us supply ramp
 .include ../ip/ota.spice
 .include ../ip/adaptive_bias.spice
 .include ../ip/pass_device.spice
+.include ../ip/feedback_divider.spice
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -22,9 +23,15 @@ cw_sense sense 0 20f
 cw_nbias nbias 0 30f
 cw_nboost nboost 0 20f
 
-* feedback and output load
-rtop vout fb 20k
-rbottom fb 0 300k
+* feedback at code 16 and the output load
+vhigh high 0 pwl(0 0 10u {vdd})
+rtrim4 high trim4 1k
+rtrim3 0 trim3 1k
+rtrim2 0 trim2 1k
+rtrim1 0 trim1 1k
+rtrim0 0 trim0 1k
+xfeedback vin 0 vout fb trim0 trim1 trim2 trim3 trim4 feedback_divider
+cw_fb fb 0 15f
 xcl0 vout 0 cap_cmim w=182.6u l=182.6u
 xcl1 vout 0 cap_cmim w=182.6u l=182.6u
 xcl2 vout 0 cap_cmim w=182.6u l=182.6u
@@ -35,7 +42,7 @@ xcl6 vout 0 cap_cmim w=182.6u l=182.6u
 xcl7 vout 0 cap_cmim w=182.6u l=182.6u
 xcl8 vout 0 cap_cmim w=182.6u l=182.6u
 xcl9 vout 0 cap_cmim w=182.6u l=182.6u
-bload vout 0 i=100u*tanh(v(vout)/0.05)
+bload vout 0 i=100u*tanh(max(v(vout), 0)/0.05)
 
 * core current, read by one more unit on nbias with its drain held near the diode voltage
 xreadout readout nbias 0 0 sg13_lv_nmos w=1u l=2u

@@ -7,25 +7,6 @@ hutch-vreg loop gain at fb, Tian two-injection
 .param vdd=1.2
 .param iload=100u
 
-* The regulator top is repeated here with fb split into fb_divider and fb_ota,
-* because a probe can only be put in series with a net that the bench can reach.
-* Keep its wiring and wire loads the same as the regulator subcircuit.
-.subckt regulator_open vin vss vout vref trim0 trim1 trim2 trim3 trim4 cal_en cal_clk cal_out fb_divider fb_ota
-xota vin vss fb_ota vref gate nbias nboost ota
-xbias vin vss sense nbias nboost adaptive_bias
-xpass vin gate vout sense pass_device
-xfeedback vin vss vout fb_divider trim0 trim1 trim2 trim3 trim4 feedback_divider
-xcal vss vout cal_tap cal_en cal_divider
-xcomparator vin vss cal_tap vref cal_clk cal_en nbias cal_out comparator
-cw_gate gate vss 60f
-cw_vout vout vss 150f
-cw_fb fb_ota vss 15f
-cw_sense sense vss 20f
-cw_nbias nbias vss 30f
-cw_nboost nboost vss 20f
-cw_tap cal_tap vss 15f
-cw_vref vref vss 30f
-.ends
 
 * supply and reference
 vsupply vin 0 {vdd}
@@ -42,7 +23,7 @@ rtrim0 0 trim0 1k
 rcal_en 0 cal_en 1k
 rcal_clk 0 cal_clk 1k
 
-xregulator vin 0 vout vref trim0 trim1 trim2 trim3 trim4 cal_en cal_clk cal_out fb_divider fb_ota regulator_open
+xregulator vin 0 vout vref trim0 trim1 trim2 trim3 trim4 cal_en cal_clk cal_out fb_divider fb_ota regulator_loop
 
 * probe: series voltage and shunt current on the ota side
 vprobe fb_ota fb_divider dc 0 ac 1

@@ -3,6 +3,70 @@ Design notes
 
 Failures met while the blocks and benches were brought up, each with its cause and the fix that was kept.
 
+Regulation loop
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Phase margin of 47 degrees at tt and 40 degrees at ff with 0.1 mA, with a 2 uA base tail, Cc of 10 pF and Rc of 1.5 kOhm.
+     - The light-load crossover sat too close to the output pole, which is near 0.8 MHz at 0.1 mA.
+     - One base unit on nbias (about 3.5 uA of tail with the replica share at 0.1 mA), Cc of 15 pF and Rc of 2 kOhm. Margin is now 52.5 degrees at ff and 60.4 degrees at tt. Rc of 4 kOhm was tried and dropped, because it moved the 5 mA crossover at ff to 14.9 MHz.
+   * - PMOS loads needed more source-gate voltage as they were made wider.
+     - The kit models a single PMOS finger wider than about 16 um with a threshold that rises with width.
+     - Every wide PMOS is drawn as fingers of 8 um or less (ng).
+   * - PSRR at 1 kHz was 32.9 dB at ss with 5 mA.
+     - With 16u/2u loads the pair's drains sat at 0.43 V over a tail node at 0.36 V, so the pair was in triode.
+     - Wider fingered loads (128u/1u) lift the drains to 0.56 V. PSRR is now about 47 dB at every corner.
+   * - The output cascode gave no PSRR improvement.
+     - A strong-inversion bias diode (1u/16u) put the cascode gate at 1.15 V and the cascode device in triode.
+     - A quarter-density diode (0.75u/6u) sets the gate at 0.71 V at ss.
+   * - The replica current limit was 234 uA instead of about 60 uA.
+     - A single 60 um limit device against a 1 um reference stack differs by its narrow-width threshold.
+     - The limit device is 60 copies of the reference unit, which gives 75 uA at tt, 46 uA at ss and 120 uA at ff.
+   * - Bias core current of 3.6 uA with a 60 kOhm resistor.
+     - The core runs in moderate inversion rather than weak, so the usual weak-inversion sizing gave too small a resistor.
+     - rppd of 150 um length (about 78 kOhm), giving 1.04 uA at tt.
+   * - Start-up peak near 0.87 V at ff.
+     - With vref at 0.75 V the NMOS pair stays in triode until vin reaches about 0.9 V, and until then the loop is open and vout follows vin.
+     - Wider PMOS loads lower the peak. The row is met, with a margin of less than 10 mV at ff.
+
+Dividers and comparator
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The fb pole of the trimmed divider reached only 35 MHz at ss (22 MHz at code 31) however the gates were sized.
+     - One side of every mux in the tree conducts, so the capacitance of the whole tree hangs on the fine taps behind the string resistance.
+     - Speed-up capacitors of 2 pF and 0.29 pF across the two sections, in the inverse ratio of their resistance, make a compensated divider. The pole is now above 50 MHz at ss with the wire load.
+   * - fb sat 7 uV low at code 16 with 6 um switches.
+     - Gate leakage of the switch tree, about 30 pA, is drawn from the taps.
+     - 1 um switches, which leave 1.3 uV.
+   * - The preamp gain of one resistor-loaded stage was 7.6 to 8.9.
+     - With the input at 0.75 V the pair's source sits at 0.49 to 0.65 V, so the pair has 0.08 to 0.19 V across it and its output resistance shunts the load.
+     - Two resistor-loaded stages, with a gain of 26 to 53.
+   * - Wrong comparator decisions with 1 ns clock edges at tt.
+     - The latch resolved inside one time step of trapezoidal integration with a 0.5 ns maximum step.
+     - Gear integration with reltol of 1e-4 and a 0.1 ns maximum step in the comparator decks.
+   * - 1.9 to 8.1 uA drawn by the comparator with en low.
+     - Crowbar current in the latch on slow clock edges.
+     - An en device in the latch foot, which leaves 1 to 26 nA.
+   * - Comparator offset sigma of 0.91 mV over 20 tt samples.
+     - Input pairs of 50 and 20 um2.
+     - Pairs of 80 and 40 um2, which give 0.72 mV.
+   * - The startup run took 6.3 CPU minutes.
+     - PSP evaluation of about 290 transistors dominates, and each clock edge costs about 80 time points.
+     - The switch tree was made PMOS only (the taps sit near 0.75 V, so the PMOS has at least 0.75 V of drive at every corner and the NMOS added only capacitance), and the calibration divider units were made single resistors of 16 segment lengths (its one tap is on a unit boundary). A run at tt now takes about 2.5 CPU minutes.
+
 Trim logic and co-simulation
 ----------------------------
 
