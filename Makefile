@@ -3,12 +3,17 @@ TYPICAL := tt_1p20V_25C
 PYTHON ?= python3
 RTL := rtl/sar_trim.sv
 
-.PHONY: all startup logic synth dividers test check clean
+RECORD := build/signoff/hutch_vreg.sim.startup/spec/startup/$(TYPICAL)/startup.dat
+
+.PHONY: all startup plots logic synth dividers test check clean
 
 all: startup
 
 startup: logic
-	signoff sim $(CONFIG) startup --corner $(TYPICAL)
+	signoff sim $(CONFIG) startup --corner $(TYPICAL) --samples 0
+
+plots: startup
+	$(PYTHON) scripts/plot_startup.py $(RECORD) doc/startup_tt.png --title "startup bench, $(TYPICAL), schematic"
 
 logic: build/sar_trim.vvp
 

@@ -3,6 +3,7 @@ hutch-vreg bias core start-up on a 10 us supply ramp
 .include ../ip/adaptive_bias.spice
 .include ../ip/pass_device.spice
 .include ../ip/feedback_divider.spice
+.include fixtures.spice
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -32,16 +33,7 @@ rtrim1 0 trim1 1k
 rtrim0 0 trim0 1k
 xfeedback vin 0 vout fb trim0 trim1 trim2 trim3 trim4 feedback_divider
 cw_fb fb 0 15f
-xcl0 vout 0 cap_cmim w=182.6u l=182.6u
-xcl1 vout 0 cap_cmim w=182.6u l=182.6u
-xcl2 vout 0 cap_cmim w=182.6u l=182.6u
-xcl3 vout 0 cap_cmim w=182.6u l=182.6u
-xcl4 vout 0 cap_cmim w=182.6u l=182.6u
-xcl5 vout 0 cap_cmim w=182.6u l=182.6u
-xcl6 vout 0 cap_cmim w=182.6u l=182.6u
-xcl7 vout 0 cap_cmim w=182.6u l=182.6u
-xcl8 vout 0 cap_cmim w=182.6u l=182.6u
-xcl9 vout 0 cap_cmim w=182.6u l=182.6u
+xload vout 0 output_load
 bload vout 0 i=100u*tanh(max(v(vout), 0)/0.05)
 
 * core current, read by one more unit on nbias with its drain held near the diode voltage

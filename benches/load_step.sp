@@ -1,5 +1,6 @@
 hutch-vreg load step, 0.1 to 5 mA and back at code 16
 .include ../ip/regulator.spice
+.include fixtures.spice
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -13,27 +14,12 @@ rreference reference vref 10k
 
 * trim code 16, calibration idle
 vhigh high 0 {vdd}
-rtrim4 high trim4 1k
-rtrim3 0 trim3 1k
-rtrim2 0 trim2 1k
-rtrim1 0 trim1 1k
-rtrim0 0 trim0 1k
-rcal_en 0 cal_en 1k
-rcal_clk 0 cal_clk 1k
+xidle high 0 trim0 trim1 trim2 trim3 trim4 cal_en cal_clk code16
 
 xregulator vin 0 vout vref trim0 trim1 trim2 trim3 trim4 cal_en cal_clk cal_out regulator
 
 * load, 500 pF in ten plates
-xcl0 vout 0 cap_cmim w=182.6u l=182.6u
-xcl1 vout 0 cap_cmim w=182.6u l=182.6u
-xcl2 vout 0 cap_cmim w=182.6u l=182.6u
-xcl3 vout 0 cap_cmim w=182.6u l=182.6u
-xcl4 vout 0 cap_cmim w=182.6u l=182.6u
-xcl5 vout 0 cap_cmim w=182.6u l=182.6u
-xcl6 vout 0 cap_cmim w=182.6u l=182.6u
-xcl7 vout 0 cap_cmim w=182.6u l=182.6u
-xcl8 vout 0 cap_cmim w=182.6u l=182.6u
-xcl9 vout 0 cap_cmim w=182.6u l=182.6u
+xload vout 0 output_load
 
 * load current in mA, 100 ns edges at 2 us and 8 us
 vstep step 0 pwl(0 0.1 2u 0.1 2.1u 5 8u 5 8.1u 0.1)

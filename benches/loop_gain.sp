@@ -1,5 +1,6 @@
 hutch-vreg loop gain at fb, Tian two-injection
 .include ../ip/regulator.spice
+.include fixtures.spice
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -15,13 +16,7 @@ rreference reference vref 10k
 
 * trim code 16, calibration idle
 vhigh high 0 {vdd}
-rtrim4 high trim4 1k
-rtrim3 0 trim3 1k
-rtrim2 0 trim2 1k
-rtrim1 0 trim1 1k
-rtrim0 0 trim0 1k
-rcal_en 0 cal_en 1k
-rcal_clk 0 cal_clk 1k
+xidle high 0 trim0 trim1 trim2 trim3 trim4 cal_en cal_clk code16
 
 xregulator vin 0 vout vref trim0 trim1 trim2 trim3 trim4 cal_en cal_clk cal_out fb_divider fb_ota regulator_loop
 
@@ -30,16 +25,7 @@ vprobe fb_ota fb_divider dc 0 ac 1
 iprobe 0 fb_ota dc 0 ac 0
 
 * load, 500 pF in ten plates
-xcl0 vout 0 cap_cmim w=182.6u l=182.6u
-xcl1 vout 0 cap_cmim w=182.6u l=182.6u
-xcl2 vout 0 cap_cmim w=182.6u l=182.6u
-xcl3 vout 0 cap_cmim w=182.6u l=182.6u
-xcl4 vout 0 cap_cmim w=182.6u l=182.6u
-xcl5 vout 0 cap_cmim w=182.6u l=182.6u
-xcl6 vout 0 cap_cmim w=182.6u l=182.6u
-xcl7 vout 0 cap_cmim w=182.6u l=182.6u
-xcl8 vout 0 cap_cmim w=182.6u l=182.6u
-xcl9 vout 0 cap_cmim w=182.6u l=182.6u
+xload vout 0 output_load
 bload vout 0 i={iload}*tanh(v(vout)/0.05)
 
 .control

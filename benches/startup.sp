@@ -1,5 +1,6 @@
 hutch-vreg start-up and calibration at 0.1 mA
 .include ../ip/regulator.spice
+.include fixtures.spice
 .include logic_io.spice
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -23,16 +24,7 @@ xlogic vin 0 clk rst_n cal_out trim0 trim1 trim2 trim3 trim4 cal_en cal_clk done
 xdut vin 0 vout vref trim0 trim1 trim2 trim3 trim4 cal_en cal_clk cal_out regulator
 
 * 500 pF load and 0.1 mA that falls away below 50 mV
-xload0 vout 0 cap_cmim w=182.6u l=182.6u
-xload1 vout 0 cap_cmim w=182.6u l=182.6u
-xload2 vout 0 cap_cmim w=182.6u l=182.6u
-xload3 vout 0 cap_cmim w=182.6u l=182.6u
-xload4 vout 0 cap_cmim w=182.6u l=182.6u
-xload5 vout 0 cap_cmim w=182.6u l=182.6u
-xload6 vout 0 cap_cmim w=182.6u l=182.6u
-xload7 vout 0 cap_cmim w=182.6u l=182.6u
-xload8 vout 0 cap_cmim w=182.6u l=182.6u
-xload9 vout 0 cap_cmim w=182.6u l=182.6u
+xload vout 0 output_load
 vload_sense vout load 0
 bload load 0 i={iload}*tanh(max(v(load), 0)/0.05)
 

@@ -89,3 +89,9 @@ Trim logic and co-simulation
    * - Measures in a ``.control`` block that used ``{vdd/2}`` failed.
      - Parameters in braces are not evaluated inside ``.control``.
      - Thresholds that follow the supply are kept in ``.meas`` lines or in the bridges' models.
+   * - The startup run failed after its measures had printed, with the compiled logic refusing to run again.
+     - In batch mode ngspice runs the analysis once more after a ``.control`` block that contains ``run``, and a co-simulated Icarus run cannot be restarted.
+     - The control block ends with ``quit`` once the waveform record is written.
+   * - The untrimmed error was taken from a window before time zero.
+     - The strobe was read against half the instantaneous vin, which a few microvolts on cal_clk cross at the start of the ramp.
+     - Logic levels are read against half the final supply, and the first strobe is taken after rst_n rises. A test covers a strobe glitch before reset.

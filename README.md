@@ -26,7 +26,27 @@ hutch-vreg is an output-capacitorless low-dropout regulator for the always-on do
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the run of `make check` (`signoff run signoff/hutch_vreg.toml`) on 2026-12-20 and from schematic netlists with estimated wire loads. No block is drawn or extracted yet, and the model is not built yet. The typical column is tt_1p20V_25C, and the worst is over tt_1p20V_25C, ss_1p08V_m20C and ff_1p32V_85C. Rows with samples use 10 fixed-seed mismatch samples at each corner. The datasheet has every corner.
+
+| Row | Limit | Typical | Worst | Bench | Source |
+|---|---|---|---|---|---|
+| function_typical | 0.788 to 0.812 V | 0.7979 V | (typical only) | startup | schematic |
+| function_corners | 0.788 to 0.812 V | 0.7979 V | 0.7975 V (ss) | startup | schematic |
+| calibrated_output | 0.788 to 0.812 V | 0.7966 to 0.7999 V | 0.7961 V (ss) | startup, samples | schematic |
+| untrimmed_error | printed | -0.05 to +0.54% | +0.65% (ff) | startup, samples | schematic |
+| droop | 0.2 V at most | 0.128 V | 0.152 V (ff) | load_step | schematic (extraction pending) |
+| phase_margin | 45 deg at least | 60.4 deg (0.1 mA), 81.1 deg (5 mA) | 52.5 deg (ff, 0.1 mA) | loop_gain | schematic (extraction pending) |
+| quiescent | 60 uA at most | 14.7 uA | (typical only) | startup | schematic |
+| psrr_1k | 40 dB at least | 47.6 dB | 47.4 dB (ss) | psrr | schematic (extraction pending) |
+| calibration_cycles | 40 at most | 30 | 30 | startup, samples | schematic |
+| startup_peak | 0.88 V at most | 0.862 V | 0.874 V (ff) | startup, samples | schematic |
+| model_droop | 15% at most | not built | | model | pending |
+| psrr_1m (stretch) | 20 dB at least | 15.6 dB | 13.4 dB (ss), unmet | psrr | schematic |
+| bias_startup | 0.5 uA at least | 1.05 uA | 0.70 uA (ss) | bias_start | schematic |
+| logic_bench | 0 failures | not built | | logic | pending |
+| logic_setup_slack, logic_hold_slack, logic_route_violations | 0 at least, 0 at most | not built | | flow | pending |
+
+The run ended in `SIGNOFF OPEN`: every row above that is not met stands in `signoff/pending`, with the parts not built yet (the model, the logic bench and flow, the three drawn blocks, the planted faults and the crossed corners). CI took 11 minutes on 8 cores (75 CPU minutes). One startup run takes 2.1 to 2.5 CPU minutes.
 
 ## Set-up and use
 
@@ -36,6 +56,7 @@ The project needs the tools of the machine image: ngspice 45 with the IHP SG13G2
 |---|---|
 | `make` | builds the trim logic and runs the whole regulator starting up and calibrating at the typical corner (`signoff sim signoff/hutch_vreg.toml startup --corner tt_1p20V_25C`), printing its figures |
 | `make check` | builds everything from source, runs the project's own tests and `signoff run signoff/hutch_vreg.toml`, then prints the open items; `.ci/run` installs the packages and calls it |
+| `make plots` | runs the startup bench at the typical corner and redraws `doc/startup_tt.png` (needs matplotlib, which CI does not install) |
 
 ## Files
 
@@ -43,7 +64,8 @@ The project needs the tools of the machine image: ngspice 45 with the IHP SG13G2
 |---|---|
 | `ip/` | one SPICE subcircuit a block, and `regulator.spice`, the analog top with estimated wire loads |
 | `rtl/sar_trim.sv` | the start-up trim state machine |
-| `benches/` | ngspice decks: startup, load_step, loop_gain, psrr, bias_start, and `logic_io.spice`, which runs the state machine through d_cosim and Icarus behind kit standard cells |
-| `scripts/` | the divider netlist generator and the startup bench's waveform figures |
+| `benches/` | ngspice decks: startup, load_step, loop_gain, psrr, bias_start, with `fixtures.spice` (the 500 pF load and the idle trim code) and `logic_io.spice`, which runs the state machine through d_cosim and Icarus behind kit standard cells |
+| `scripts/` | the divider netlist generator (`ip/feedback_divider.spice` and `ip/cal_divider.spice` are its output, checked by `make check`), the startup bench's waveform figures and the datasheet plot |
+| `tests/` | tests of the project's own measurement code |
 | `signoff/` | the locked limits, the configuration and the list of open items |
 | `doc/` | datasheet, design review and design notes |
