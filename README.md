@@ -46,7 +46,7 @@ Every figure below comes from the run of `make check` (`signoff run signoff/hutc
 | logic_bench | 0 failures | not built | | logic | pending |
 | logic_setup_slack, logic_hold_slack, logic_route_violations | 0 at least, 0 at most | not built | | flow | pending |
 
-The run ended in `SIGNOFF OPEN`: every row above that is not met stands in `signoff/pending`, with the parts not built yet (the model, the logic bench and flow, the three drawn blocks, the planted faults and the crossed corners). CI took 11 minutes on 8 cores (75 CPU minutes). One startup run takes 2.1 to 2.5 CPU minutes.
+The run ended in `SIGNOFF OPEN`: every row above that is not met stands in `signoff/pending`, with the parts not built yet (the model, the logic bench and flow, the three drawn blocks, the planted faults and the crossed corners). CI took 10.5 minutes on 8 cores (72 CPU minutes). One startup run takes 2.1 to 2.5 CPU minutes.
 
 ## Set-up and use
 
