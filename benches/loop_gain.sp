@@ -8,7 +8,6 @@ hutch-vreg loop gain at fb, Tian two-injection
 .param vdd=1.2
 .param iload=100u
 
-
 * supply and reference
 vsupply vin 0 {vdd}
 vreference reference 0 0.75

@@ -56,7 +56,7 @@ Dividers and comparator
      - Two resistor-loaded stages, with a gain of 26 to 53.
    * - Wrong comparator decisions with 1 ns clock edges at tt.
      - The latch resolved inside one time step of trapezoidal integration with a 0.5 ns maximum step.
-     - Gear integration with reltol of 1e-4 and a 0.1 ns maximum step in the comparator decks.
+     - Gear integration with reltol of 1e-4, as set for every bench in the sign-off configuration, and a 0.1 ns maximum step in the comparator's own scratch checks.
    * - 1.9 to 8.1 uA drawn by the comparator with en low.
      - Crowbar current in the latch on slow clock edges.
      - An en device in the latch foot, which leaves 1 to 26 nA.

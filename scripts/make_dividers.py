@@ -46,7 +46,7 @@ def resistor_string(bottom, top, total, element=SEGMENT):
 
 
 def switch(name, a, b, on_low):
-    return [f"xmp_{name} {a} {on_low} {b} vin {GATE_PMOS}"]
+    return f"xmp_{name} {a} {on_low} {b} vin {GATE_PMOS}"
 
 
 def feedback_divider():
@@ -74,8 +74,8 @@ def feedback_divider():
         for pair in range(len(inputs) // 2):
             out = "fb" if bit == TRIM_BITS - 1 else f"t{bit + 1}_{pair}"
             zero, one = inputs[2 * pair], inputs[2 * pair + 1]
-            lines += switch(f"{bit + 1}_{pair}_0", zero, out, f"trim{bit}")
-            lines += switch(f"{bit + 1}_{pair}_1", one, out, f"trim{bit}_b")
+            lines.append(switch(f"{bit + 1}_{pair}_0", zero, out, f"trim{bit}"))
+            lines.append(switch(f"{bit + 1}_{pair}_1", one, out, f"trim{bit}_b"))
             outputs.append(out)
         inputs = outputs
 
