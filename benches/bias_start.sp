@@ -17,12 +17,16 @@ rreference reference vref 10k
 
 * bias core with its loads: the ota tails on nbias and nboost, the replica on sense
 xbias vin 0 sense nbias nboost adaptive_bias
-xota vin 0 fb vref gate nbias nboost ota
+xota vin 0 fb vref gate nbias nboost en ota
 xpass vin gate vout sense pass_device
 cw_gate gate 0 60f
 cw_sense sense 0 20f
 cw_nbias nbias 0 30f
 cw_nboost nboost 0 20f
+
+* pass gate released when reset ends, as in the whole circuit
+vreset reset 0 pwl(0 0 10.25u 0 10.26u {vdd})
+ren reset en 1k
 
 * feedback at code 16 and the output load
 vhigh high 0 pwl(0 0 10u {vdd})

@@ -21,8 +21,7 @@ xpcap vcap pb vin vin sg13_lv_pmos w=4u l=2u
 xcapref vcap vcap vstack vss sg13_lv_nmos w=1u l=0.5u
 xdioderef vstack vstack vss vss sg13_lv_nmos w=1u l=0.5u
 
-* replica current limit and sense diode
+* replica current limit, in series with the sense diode of the ota
 * 60 units against one in the stack caps the replica branch near 60 uA
 xlimit sense vcap nboost vss sg13_lv_nmos w=1u l=0.5u m=60
-xsensediode nboost nboost vss vss sg13_lv_nmos w=1u l=0.5u m=60
 .ends

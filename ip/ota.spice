@@ -1,4 +1,4 @@
-.subckt ota vin vss fb vref out nbias nboost
+.subckt ota vin vss fb vref out nbias nboost en
 
 * input pair, weak inversion
 xinp p1 fb tail vss sg13_lv_nmos w=32u l=0.5u ng=4
@@ -13,16 +13,23 @@ xmirror2 n3 p2 vin vin sg13_lv_pmos w=128u l=1u ng=16
 xmirror3 casc p2 vin vin sg13_lv_pmos w=32u l=1u ng=4
 
 * cascoded nmos mirror to the output
-xcasc3 n3 casc n3s vss sg13_lv_nmos w=12u l=0.5u
-xdiode3 n3s n3 vss vss sg13_lv_nmos w=8u l=6u
-xcascout out casc outs vss sg13_lv_nmos w=12u l=0.5u
-xsink outs n3 vss vss sg13_lv_nmos w=8u l=6u
-* a quarter of the side current at 2.7 times the sink density keeps the sink saturated
-xcascbias casc casc vss vss sg13_lv_nmos w=0.75u l=6u
+xcasc3 n3 casc n3s vss sg13_lv_nmos w=24u l=0.5u ng=2
+xdiode3 n3s n3 vss vss sg13_lv_nmos w=24u l=6u ng=2
+xcascout out casc outs vss sg13_lv_nmos w=24u l=0.5u ng=2
+xsink outs n3 vss vss sg13_lv_nmos w=24u l=6u ng=2
+* a quarter of the side current at four times the sink density puts the sink
+* drain just above its saturation voltage when fast and hot at 1.08 V
+xcascbias casc casc vss vss sg13_lv_nmos w=1.5u l=6u
+
+* pass gate held at vin while en is low
+* the loop has no headroom below about 0.9 V of supply, so the pass device stays off until reset ends
+xhold out en vin vin sg13_lv_pmos w=8u l=0.13u
 
 * base tail
 xtail tail nbias vss vss sg13_lv_nmos w=1u l=2u
 
-* boost tail, matched to the sense diode
+* boost mirror, sense diode and boost tail units
+* the diode sits here rather than in the bias core, so both halves are drawn in one array
+xsensediode nboost nboost vss vss sg13_lv_nmos w=1u l=0.5u m=60
 xboost tail nboost vss vss sg13_lv_nmos w=1u l=0.5u m=60
 .ends

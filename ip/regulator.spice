@@ -5,13 +5,13 @@
 .include cal_divider.spice
 .include comparator.spice
 
-.subckt regulator vin vss vout vref trim0 trim1 trim2 trim3 trim4 cal_en cal_clk cal_out
-xloop vin vss vout vref trim0 trim1 trim2 trim3 trim4 cal_en cal_clk cal_out fb fb regulator_loop
+.subckt regulator vin vss vout vref en trim0 trim1 trim2 trim3 trim4 cal_en cal_clk cal_out
+xloop vin vss vout vref en trim0 trim1 trim2 trim3 trim4 cal_en cal_clk cal_out fb fb regulator_loop
 .ends
 
 * fb is brought out as two ports so the loop-gain bench can break it
-.subckt regulator_loop vin vss vout vref trim0 trim1 trim2 trim3 trim4 cal_en cal_clk cal_out fb_divider fb_ota
-xota vin vss fb_ota vref gate nbias nboost ota
+.subckt regulator_loop vin vss vout vref en trim0 trim1 trim2 trim3 trim4 cal_en cal_clk cal_out fb_divider fb_ota
+xota vin vss fb_ota vref gate nbias nboost en ota
 xbias vin vss sense nbias nboost adaptive_bias
 xpass vin gate vout sense pass_device
 xfeedback vin vss vout fb_divider trim0 trim1 trim2 trim3 trim4 feedback_divider
