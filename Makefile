@@ -4,12 +4,15 @@ PYTHON ?= python3
 RTL := rtl/sar_trim.sv
 
 RECORD := build/signoff/hutch_vreg.sim.startup/spec/startup/$(TYPICAL)/startup.dat
+BLOCKS := ota adaptive_bias pass_device
+CORNERS := tt_1p20V_25C ss_1p08V_m20C ff_1p32V_85C
+CROSSINGS := ss_1p32V_m20C ff_1p08V_85C ss_bcs_1p08V_m20C ff_wcs_1p32V_85C
 
-.PHONY: all startup plots logic synth dividers test check clean
+.PHONY: all startup plots logic synth dividers layout layout-png extracted test check crossings margins comparator-budget clean
 
 all: startup
 
-startup: logic
+startup: logic extracted
 	signoff sim $(CONFIG) startup --corner $(TYPICAL) --samples 0
 
 plots: startup
@@ -32,13 +35,49 @@ dividers:
 	diff -u ip/feedback_divider.spice build/generated/feedback_divider.spice
 	diff -u ip/cal_divider.spice build/generated/cal_divider.spice
 
+layout:
+	$(PYTHON) scripts/draw_core.py build/gds
+
+layout-png:
+	$(PYTHON) scripts/draw_core.py build/gds --png doc
+
+# each drawn finger would be its own transistor in simulation, so parallel fingers are merged
+extracted: layout
+	for block in $(BLOCKS); do \
+	  signoff extract signoff/$$block.toml $$block && \
+	  $(PYTHON) scripts/merge_fingers.py build/extracted/$$block.spice build/merged/$$block.spice || exit 1; \
+	done
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: logic synth dividers test
+# the drawn blocks sign off side by side, then the regulator on every core
+check: logic synth dividers extracted test
+	jobs=""; status=0; \
+	for block in $(BLOCKS); do signoff run signoff/$$block.toml > build/signoff_$$block.log 2>&1 & jobs="$$jobs $$!"; done; \
+	for job in $$jobs; do wait $$job || status=1; done; \
+	for block in $(BLOCKS); do cat build/signoff_$$block.log; done; exit $$status
 	signoff run $(CONFIG)
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+
+# runs outside ci, recorded in the datasheet
+crossings: logic extracted
+	for corner in $(CROSSINGS); do \
+	  signoff sim benches/crossings.toml startup load_step psrr bias_start --corner $$corner --samples 0 --out build/crossings/$$corner; \
+	  signoff sim benches/crossings.toml loop_gain --corner $$corner --at iload=100u,5m --out build/crossings/$$corner.loop_gain; \
+	done 2>&1 | tee build/crossings.log
+
+margins: extracted
+	for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) loop_gain --corner $$corner --at iload=100u,300u,1m,2m,5m --out build/margins/$$corner; \
+	done 2>&1 | tee build/margins.log
+
+comparator-budget:
+	for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) comparator_noise --corner $$corner --out build/comparator/$$corner; \
+	done 2>&1 | tee build/comparator.log
+	signoff sim $(CONFIG) comparator_noise --corner $(TYPICAL) --samples 20 --out build/comparator/samples 2>&1 | tee -a build/comparator.log
 
 clean:
 	rm -rf build

@@ -34,6 +34,15 @@ Regulation loop
    * - Start-up peak near 0.87 V at ff.
      - With vref at 0.75 V the NMOS pair stays in triode until vin reaches about 0.9 V, and until then the loop is open and vout follows vin.
      - Wider PMOS loads lower the peak. The row is met, with a margin of less than 10 mV at ff.
+   * - Start-up peak of 0.878 V at ff MOS with wcs passives, 1.32 V and 85 C, and up to 0.884 V over 10 samples.
+     - The loop is open until vin nears 0.86 V, and the 1 uA light-load tail then slews the pass gate no faster than vin ramps, so vout follows vin.
+     - A PMOS switch (xhold, 8u/0.13u) in the OTA holds the pass gate at vin while the regulator's en input is low. en is the power-on reset rst_n, so the pass device stays off through the supply ramp and vout rises under closed-loop control once reset ends. The peak is now 0.822 V at that crossing without mismatch. A 1u/0.5u switch was tried first and let vout follow vin to 0.34 V early in the ramp, because it is too weak below 0.5 V of supply.
+   * - PSRR at 1 kHz of 42.2 dB at ff, 1.08 V and 85 C with 5 mA.
+     - The output cascode was in triode. Its bias diode (0.75u/6u at a quarter of the side current) set the cascode gate at 0.89 V, which left 0.1 V across the cascode with the pass gate at 0.65 V, and the 8u/6u sink needed 0.4 V of its own.
+     - The sink and its diode are 24u/6u and the cascodes 24u/0.5u, which lowers the sink's saturation voltage to 0.26 V, and the bias diode is 1.5u/6u. PSRR at 1 kHz is now 46.9 dB at that crossing and 47.6 to 51.0 dB elsewhere.
+   * - Phase margin of 51.9 degrees at ff_1p32V_85C with 0.1 mA once the OTA was re-biased, too close to the 50 degrees kept for extraction.
+     - The light-load crossover (0.51 MHz) sat near the output pole.
+     - Cc is 18 pF (four 4.5 pF plates, each under the kit's largest MIM area), which gives 56.6 degrees there with no change in droop.
 
 Dividers and comparator
 -----------------------

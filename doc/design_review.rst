@@ -74,3 +74,38 @@ The plan was reviewed before design work began. Each case below was worked by ha
      - wall time of CI, recorded in the README
 
 Found to hold: the loop sign with fb on the non-inverting input, the search direction, the trim end points (0.750 and 0.853 V), the highest search voltage (about 0.83 V), settling at each trial, the calibration divider ratio (3 sigma under 0.1%), leakage at ff and 85 C against the 0.1 mA load, and headroom at ss, -20 C and 1.08 V.
+
+Review of the first cut
+-----------------------
+
+The first cut was simulated again at the crossings of the specification's ranges, with 10 fixed-seed mismatch samples where a row is sampled. Each finding below was mended in the circuit before the core was drawn, and no limit was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 32 15
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Start-up peak at ff MOS with wcs passives, 1.32 V and 85 C: 0.878 V without mismatch and 0.875 to 0.884 V over 10 samples, 5 of them above 0.88 V. The loop stays open until vin nears 0.86 V, and the 1 uA light-load tail then slews the pass gate no faster than vin ramps.
+     - serious
+     - A PMOS switch in the OTA holds the pass gate at vin while en is low, and en is the power-on reset, so the pass device stays off through the supply ramp and vout rises under closed-loop control once reset ends.
+     - startup bench, rows startup_peak (10 samples at the three corners) and startup_peak_crossed (10 samples, ff MOS with wcs passives)
+   * - F2
+     - PSRR at 1 kHz at ff MOS, 1.08 V and 85 C: 42.2 dB. The loop's DC gain at 5 mA was 55.9 dB there against 70.7 dB at ss, 1.32 V and -20 C, because the output cascode of the OTA was in triode.
+     - serious
+     - Wider sink, diode and cascodes in the OTA's NMOS output mirror, and a cascode bias diode four times the sink density.
+     - psrr bench, rows psrr_1k at every corner and psrr_1k_low_supply (ff at 1.08 V)
+   * - F3
+     - The phase margin was shown at 0.1 and 5 mA only, while the adaptive tail moves the crossover with the load.
+     - minor
+     - The loop gain is swept at 0.1, 0.3, 1, 2 and 5 mA at the three corners, and the margins are tabled in the datasheet.
+     - ``make margins`` (loop_gain bench), datasheet section Stability
+   * - F4
+     - The comparator's noise cannot be seen in transient, and there was no estimate of it.
+     - minor
+     - The preamp's input-referred noise is estimated from .noise, and the calibration's error budget (trim step, offset from mismatch, noise) is given in the datasheet as an estimate.
+     - ``make comparator-budget`` (comparator_noise bench), datasheet section Calibration accuracy
