@@ -128,6 +128,8 @@ def render(gds, png, width=640):
 
 BOOST_UNITS = 60
 
+CLAMP_FINGERS = 16
+
 OTA_TRACK_PITCH = 0.7
 COLUMN_PITCH = 0.7
 TAP_GAP = 0.6
@@ -206,7 +208,9 @@ def row(top, device, x0, y0, flip, fingers, strips, down, tracks):
         box(GATPOLY, left, width, right, width + 0.48)
         box(GATPOLY, center - 0.15, width + 0.18, center + 0.15, width + 0.48)
         box(CONT, center - 0.08, width + 0.25, center + 0.08, width + 0.41)
-        box(METAL1, center - 0.18, width + 0.185, center + 0.18, width + 0.475)
+        # a short dummy keeps its pad to the contact, or it would come too close to the pad beside it
+        reach = 0.08 if right - left < 0.3 and gate in down else 0.18
+        box(METAL1, center - reach, width + 0.185, center + reach, width + 0.475)
 
         if gate in down:
             # a dummy ties its gate to a strip of its own net, on the side away from live gates
@@ -219,9 +223,12 @@ def row(top, device, x0, y0, flip, fingers, strips, down, tracks):
 
         via_x = center
         if right - left < 0.3:
-            # a short gate leaves no room for its stub beside the drain stub, so it rises over the source
-            assert strips[index] in down
+            # a short gate leaves no room for its stub beside the strip stubs, so it rises over its left
+            # strip when that strip runs to a rail or carries the gate's own net, else beside the row
             via_x = left_strip
+            if strips[index] not in down and strips[index] != gate:
+                assert index == 0
+                via_x = left_strip - 0.45
             box(METAL1, via_x - 0.105, width + 0.185, center + 0.18, width + 0.475)
         box(VIA1, via_x - 0.095, width + 0.235, via_x + 0.095, width + 0.425)
         stub(via_x, width + 0.185, gate)
@@ -328,9 +335,11 @@ def draw_ota(kit):
         metal3_track(top, y, cascode_x, columns_right["casc"] + 0.15)
     cascode_tap = cascode_y + TAP_GAP + 0.5
 
-    # pmos loads and mirrors in two mirrored rows, hold switch at the end
+    # pmos loads and mirrors in two mirrored rows, hold switch and its clamp at the end
     pmos_length = 36 * load["pitch"] + 0.3
-    pmos_x = (left + cascode_end - pmos_length - 1.0 - hold["length"]) / 2
+    clamp_length = (CLAMP_FINGERS + 1) * hold["pitch"] + 0.3
+    pmos_end = pmos_length + 1.0 + hold["length"] + 1.0 + clamp_length
+    pmos_x = (left + cascode_end - pmos_end) / 2
     pmos_y = max(pair_tracks["nbias"], cascode_tap) + 2.0 + TAP_GAP + 1.0
     pmos_tracks = {net: pmos_y + load["width"] + HEAD + index * OTA_TRACK_PITCH
                    for index, net in enumerate(["p1", "p2", "out", "n3", "casc", "en"])}
@@ -345,15 +354,24 @@ def draw_ota(kit):
     for flip, y0, rail in ((1, pmos_y, ntaps[0]), (-1, pmos_top, ntaps[1])):
         stubs += row(top, load, pmos_x, y0, flip, fingers, strips, {"vin": rail}, pmos_tracks)
     hold_x = pmos_x + pmos_length + 1.0
-    stubs += row(top, hold, hold_x, pmos_y, 1, ["en"], ["vin", "out"], {"vin": ntaps[0]}, pmos_tracks)
+    clamp_x = hold_x + hold["length"] + 1.0
+
+    # hold runs on the p1 line beyond the loads, where p1 has ended
+    pmos_tracks["hold"] = pmos_tracks["p1"]
+    stubs += row(top, hold, hold_x, pmos_y, 1, ["en"], ["out", "hold"], {}, pmos_tracks)
+    clamp_fingers = ["hold"] * CLAMP_FINGERS + ["vin"]
+    clamp_strips = ["vin", "hold"] * (CLAMP_FINGERS // 2) + ["vin", "vin"]
+    stubs += row(top, hold, clamp_x, pmos_y, 1, clamp_fingers, clamp_strips, {"vin": ntaps[0]}, pmos_tracks)
     for net, y in pmos_tracks.items():
         if net == "en":
-            metal3_track(top, y, hold_x, right - 0.2)
+            metal3_track(top, y, hold_x - 0.5, right - 0.2)
+        elif net == "hold":
+            metal3_track(top, y, hold_x + 0.5, clamp_x + clamp_length)
         elif net in columns_left:
             metal3_track(top, y, columns_left[net] - 0.15, pmos_x + pmos_length)
         else:
             metal3_track(top, y, pmos_x, columns_right[net] + 0.15)
-    well = (pmos_x - 2.0, ntaps[0] - 1.0, hold_x + hold["length"] + 3.0, ntaps[1] + 1.0)
+    well = (pmos_x - 2.0, ntaps[0] - 1.0, pmos_x + pmos_end + 3.0, ntaps[1] + 1.0)
     rectangle(top, NWELL, *well)
     check_stubs(stubs)
 
@@ -377,7 +395,7 @@ def draw_ota(kit):
         rectangle(top, METAL1, cascode_end, y - 0.3, columns_right["vss"] + 0.15, y + 0.3)
         via1(top, columns_right["vss"], y)
     column(top, columns_right["vss"], rails[0], cascode_tap)
-    for x in (pmos_x - 1.0, hold_x + hold["length"] + 1.0):
+    for x in (pmos_x - 1.0, pmos_x + pmos_end + 1.0):
         column(top, x, *ntaps)
         for y in ntaps:
             via1(top, x, y)
