@@ -16,7 +16,7 @@ startup: logic extracted
 	signoff sim $(CONFIG) startup --corner $(TYPICAL) --samples 0
 
 plots: startup
-	$(PYTHON) scripts/plot_startup.py $(RECORD) doc/startup_tt.png --title "startup bench, $(TYPICAL), schematic"
+	$(PYTHON) scripts/plot_startup.py $(RECORD) doc/startup_tt.png --title "startup bench, $(TYPICAL), extracted core"
 
 logic: build/sar_trim.vvp
 

@@ -36,7 +36,10 @@ Regulation loop
      - Wider PMOS loads lower the peak. The row is met, with a margin of less than 10 mV at ff.
    * - Start-up peak of 0.878 V at ff MOS with wcs passives, 1.32 V and 85 C, and up to 0.884 V over 10 samples.
      - The loop is open until vin nears 0.86 V, and the 1 uA light-load tail then slews the pass gate no faster than vin ramps, so vout follows vin.
-     - A PMOS switch (xhold, 8u/0.13u) in the OTA holds the pass gate at vin while the regulator's en input is low. en is the power-on reset rst_n, so the pass device stays off through the supply ramp and vout rises under closed-loop control once reset ends. The peak is now 0.822 V at that crossing without mismatch. A 1u/0.5u switch was tried first and let vout follow vin to 0.34 V early in the ramp, because it is too weak below 0.5 V of supply.
+     - A PMOS switch (xhold, 8u/0.13u) in the OTA, driven by the regulator's en input (the power-on reset rst_n), held the pass gate at vin through the supply ramp. The peak fell to 0.822 V at that crossing. A 1u/0.5u switch was tried first and let vout follow vin to 0.34 V early in the ramp, because it is too weak below 0.5 V of supply.
+   * - With the gate held at vin, the calibrated output at ss_1p08V_m20C was 0.829 V and the error before trim read -98%.
+     - After reset the OTA must first slew the gate from vin down to the pass threshold (0.5 V on about 20 pF with a 0.7 uA tail, 10 us at ss) and then raises vout no faster than its tail current over Cc (0.1 V/us). vout was still near 0 V at the first comparison, so the search kept every bit.
+     - xhold now connects the gate to a diode-connected PMOS of 16 pass fingers (xclamp) instead of to vin. During reset the gate cannot fall more than one diode drop below vin, so the pass current is limited to a few times the OTA sink current and vout rises only part of the way (0.31 to 0.80 V across the corners). When reset ends the gate is close to its working point, and vout reaches 0.8 V within about 3 us at every corner. The peak is 0.814 V at ff MOS with wcs passives.
    * - PSRR at 1 kHz of 42.2 dB at ff, 1.08 V and 85 C with 5 mA.
      - The output cascode was in triode. Its bias diode (0.75u/6u at a quarter of the side current) set the cascode gate at 0.89 V, which left 0.1 V across the cascode with the pass gate at 0.65 V, and the 8u/6u sink needed 0.4 V of its own.
      - The sink and its diode are 24u/6u and the cascodes 24u/0.5u, which lowers the sink's saturation voltage to 0.26 V, and the bias diode is 1.5u/6u. PSRR at 1 kHz is now 46.9 dB at that crossing and 47.6 to 51.0 dB elsewhere.
@@ -104,3 +107,38 @@ Trim logic and co-simulation
    * - The untrimmed error was taken from a window before time zero.
      - The strobe was read against half the instantaneous vin, which a few microvolts on cal_clk cross at the start of the ramp.
      - Logic levels are read against half the final supply, and the first strobe is taken after rst_n rises. A test covers a strobe glitch before reset.
+
+Drawn core
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The Miller capacitor of 2 x 9 pF failed MIM.g.
+     - One MIM plate may not exceed 5625 um2.
+     - Four plates of 54.8 x 54.8 um (4.5 pF each), placed over the pass transistor row.
+   * - Via1 on the kit's PMOS source and drain strips failed V1.c.
+     - The PCell's Metal1 strips are 0.16 um wide, narrower than a Via1 with its enclosure.
+     - Metal1 is widened to 0.21 um over each via column.
+   * - LVS of the bias core found 174 nets against 10.
+     - Rows whose gate net is also one of their source or drain nets lost a track when both sets of tracks were kept in one table.
+     - The tracks above and below a row are drawn from separate tables.
+   * - pSD.b failed between the bias core's PMOS mirror fingers.
+     - At a 3.2 um pitch the PCells' pSD pieces stood 0.16 um apart.
+     - A 2.98 um pitch, so that the pieces merge.
+   * - The replica finger could not share diffusion with the pass array.
+     - Its drain would face a second gate and form another device.
+     - The replica is its own PCell instance at the centre of the row, with one empty slot on each side.
+   * - The hold switch's gate had no free place for its contact once its source moved from vin to the clamp node.
+     - Its source, drain and gate are three signal nets on a 0.51 um finger pitch.
+     - The gate contact is lifted 0.45 um outside the row.
+   * - One startup run took 6.8 CPU minutes on the extracted core, against 2.4 on the schematic.
+     - Magic extracts every drawn finger as its own transistor (285 in the OTA, 155 in the bias core, 133 in the pass device), and each is a PSP instance.
+     - ``make extracted`` merges identical parallel fingers of Magic's netlist into one instance with m (scripts/merge_fingers.py) and keeps every extracted capacitor. The kit scales mismatch by the total area m x w x l, so the merged instance keeps the statistics of the fingers to first order. The figures agreed with the unmerged netlist to 5 digits at tt and the run takes 2.4 CPU minutes again. signoff checks the merged netlist against the schematic through the ``extracted`` key.
+   * - The start-up branch left unconnected (a planted fault) is not caught by bias_startup.
+     - On the extracted core the bias core starts from its wiring capacitance during the 10 us ramp at every corner (0.69 to 1.58 uA), while the schematic stays at zero current at ss.
+     - The fault stays listed as a miss, and a ratio slip in the same block (three of the four ratio units left as dummies, caught at every corner) is planted beside it.

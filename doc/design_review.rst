@@ -92,8 +92,8 @@ The first cut was simulated again at the crossings of the specification's ranges
    * - F1
      - Start-up peak at ff MOS with wcs passives, 1.32 V and 85 C: 0.878 V without mismatch and 0.875 to 0.884 V over 10 samples, 5 of them above 0.88 V. The loop stays open until vin nears 0.86 V, and the 1 uA light-load tail then slews the pass gate no faster than vin ramps.
      - serious
-     - A PMOS switch in the OTA holds the pass gate at vin while en is low, and en is the power-on reset, so the pass device stays off through the supply ramp and vout rises under closed-loop control once reset ends.
-     - startup bench, rows startup_peak (10 samples at the three corners) and startup_peak_crossed (10 samples, ff MOS with wcs passives)
+     - While en (the power-on reset) is low, a PMOS switch in the OTA clamps the pass gate one diode drop below vin with a diode of 16 pass fingers. The pass current is then limited during the supply ramp, so the loop keeps vout under control with the gate near its working point.
+     - startup bench, rows startup_peak (10 samples at the three corners) and startup_peak_crossed (10 samples, ff MOS with wcs passives), and calibrated_output at ss, which a first form of the fix failed
    * - F2
      - PSRR at 1 kHz at ff MOS, 1.08 V and 85 C: 42.2 dB. The loop's DC gain at 5 mA was 55.9 dB there against 70.7 dB at ss, 1.32 V and -20 C, because the output cascode of the OTA was in triode.
      - serious

@@ -1,6 +1,6 @@
 # hutch-vreg
 
-hutch-vreg is an output-capacitorless low-dropout regulator for the always-on domain of a wearable sensor hub, built in IHP SG13G2 with sg13_lv devices only. It delivers 0.8 V at 0.1 to 5 mA from a 1.08 to 1.32 V supply into an on-chip load of 500 pF, and trims its own output at power-up against a 0.75 V reference. A three-current-mirror OTA with an NMOS input pair drives a PMOS pass device. A 1:125 replica of the pass device feeds its current back into the OTA tail (adaptive current-boost bias), so the tail is a few microamps at light load and grows with the load and during fast steps. A state machine trims the feedback divider by a successive-approximation search at start-up, then powers the comparator down.
+hutch-vreg is an output-capacitorless low-dropout regulator for the always-on domain of a wearable sensor hub, built in IHP SG13G2 with sg13_lv devices only. It delivers 0.8 V at 0.1 to 5 mA from a 1.08 to 1.32 V supply into an on-chip load of 500 pF, and trims its own output at power-up against a 0.75 V reference. A three-current-mirror OTA with an NMOS input pair drives a PMOS pass device. A 1:125 replica of the pass device feeds its current back into the OTA tail (adaptive current-boost bias), so the tail is a few microamps at light load and grows with the load and during fast steps. While the power-on reset is low, the pass gate is clamped one diode drop below the supply, which limits the pass current during the supply ramp. A state machine trims the feedback divider by a successive-approximation search at start-up, then powers the comparator down.
 
 ## Block diagram
 
@@ -9,12 +9,14 @@ hutch-vreg is an output-capacitorless low-dropout regulator for the always-on do
       │              │                      │                        │
  adaptive_bias      ota                 pass_device                  │
  (base current,  (3 mirrors, NMOS    ┌─► PMOS array ──────────────┬──┴─ vout ─► load
-  start-up,       pair, base and     │   1:125 replica ─ sense ─┐ │    (500 pF cap_cmim
-  boost diode)    boost tails)       │   Cc + Rc to vout        │ │     + current source)
+  start-up,       pair, base tail,   │   1:125 replica ─ sense ─┐ │    (500 pF cap_cmim
+  replica limit)  sense diode and    │   Cc + Rc to vout        │ │     + current source)
+      │           boost tail, gate   │                          │ │
+      │           clamp on en)       │                          │ │
       │  nbias ──►  │  out ── gate ──┘                          │ │
-      │  nboost ─►  │ ◄── fb                                    │ │
+      │  nboost ◄─► │ ◄── fb                                    │ │
       └◄────────────┼──────────── sense (replica current) ◄─────┘ │
-                    │ ◄── vref (0.75 V)                           │
+                    │ ◄── vref (0.75 V), en ◄── rst_n             │
         feedback_divider ◄── trim[4:0] ◄──┐                       │
         (16 rppd units, 32 fine taps,     │                       │
          transmission-gate tree) ─► fb    │                       │
@@ -26,36 +28,48 @@ hutch-vreg is an output-capacitorless low-dropout regulator for the always-on do
 
 ## Results
 
-Every figure below comes from the run of `make check` (`signoff run signoff/hutch_vreg.toml`) on 2026-12-20 and from schematic netlists with estimated wire loads. No block is drawn or extracted yet, and the model is not built yet. The typical column is tt_1p20V_25C, and the worst is over tt_1p20V_25C, ss_1p08V_m20C and ff_1p32V_85C. Rows with samples use 10 fixed-seed mismatch samples at each corner. The datasheet has every corner.
+Every figure below comes from `signoff run signoff/hutch_vreg.toml` on 2026-12-21, the run that `make check` makes. The OTA, the adaptive-bias core and the pass device are simulated from their extracted layouts (capacitance only), and the dividers, the comparator and the logic's buffer cells from their schematics, with estimated wire loads on the nets between blocks. signoff's own table marks every row "schematic" because those blocks have no layout. The typical column is tt_1p20V_25C. The worst is over tt_1p20V_25C, ss_1p08V_m20C and ff_1p32V_85C, and ff_wcs_1p32V_85C (fast MOS against wcs passives) where a row runs there. Rows with samples use 10 fixed-seed mismatch samples at each corner. The datasheet has every corner, the crossings, the margins over load and the calibration's error budget.
 
 | Row | Limit | Typical | Worst | Bench | Source |
 |---|---|---|---|---|---|
-| function_typical | 0.788 to 0.812 V | 0.7979 V | (typical only) | startup | schematic |
-| function_corners | 0.788 to 0.812 V | 0.7979 V | 0.7975 V (ss) | startup | schematic |
-| calibrated_output | 0.788 to 0.812 V | 0.7966 to 0.7999 V | 0.7961 V (ss) | startup, samples | schematic |
-| untrimmed_error | printed | -0.05 to +0.54% | +0.65% (ff) | startup, samples | schematic |
-| droop | 0.2 V at most | 0.128 V | 0.152 V (ff) | load_step | schematic (extraction pending) |
-| phase_margin | 45 deg at least | 60.4 deg (0.1 mA), 81.1 deg (5 mA) | 52.5 deg (ff, 0.1 mA) | loop_gain | schematic (extraction pending) |
-| quiescent | 60 uA at most | 14.7 uA | (typical only) | startup | schematic |
-| psrr_1k | 40 dB at least | 47.6 dB | 47.4 dB (ss) | psrr | schematic (extraction pending) |
-| calibration_cycles | 40 at most | 30 | 30 | startup, samples | schematic |
-| startup_peak | 0.88 V at most | 0.862 V | 0.874 V (ff) | startup, samples | schematic |
+| function_typical | 0.788 to 0.812 V | 0.7983 V | (typical only) | startup | extracted core |
+| function_corners | 0.788 to 0.812 V | 0.7983 V | 0.7981 V (ss) | startup | extracted core |
+| calibrated_output | 0.788 to 0.812 V | 0.7960 to 0.7996 V | 0.7960 V (ss) | startup, samples | extracted core |
+| untrimmed_error | printed | -0.08 to +0.59% | +0.82% (ff) | startup, samples | extracted core |
+| droop | 0.2 V at most | 0.135 V | 0.160 V (ff) | load_step | extracted core |
+| phase_margin | 45 deg at least | 63.7 deg (0.1 mA), 84.3 deg (5 mA) | 56.4 deg (ff, 0.1 mA) | loop_gain | extracted core |
+| quiescent | 60 uA at most | 14.7 uA | (typical only) | startup | extracted core |
+| psrr_1k | 40 dB at least | 48.9 dB | 48.2 dB (ss) | psrr | extracted core |
+| psrr_1k_low_supply (own row) | 40 dB at least | | 47.7 dB (ff at 1.08 V) | psrr | extracted core |
+| calibration_cycles | 40 at most | 30 to 31 | 31 | startup, samples | extracted core |
+| startup_peak | 0.88 V at most | 0.806 to 0.829 V | 0.829 V (tt) | startup, samples | extracted core |
+| startup_peak_crossed (own row) | 0.88 V at most | | 0.817 V (ff_wcs) | startup, samples | extracted core |
 | model_droop | 15% at most | not built | | model | pending |
-| psrr_1m (stretch) | 20 dB at least | 15.6 dB | 13.4 dB (ss), unmet | psrr | schematic |
-| bias_startup | 0.5 uA at least | 1.05 uA | 0.70 uA (ss) | bias_start | schematic |
+| psrr_1m (stretch) | 20 dB at least | 14.3 dB | 12.2 dB (ss), unmet | psrr | extracted core |
+| bias_startup | 0.5 uA at least | 1.04 uA | 0.69 uA (ss) | bias_start | extracted core |
 | logic_bench | 0 failures | not built | | logic | pending |
 | logic_setup_slack, logic_hold_slack, logic_route_violations | 0 at least, 0 at most | not built | | flow | pending |
 
-The run ended in `SIGNOFF OPEN`: every row above that is not met stands in `signoff/pending`, with the parts not built yet (the model, the logic bench and flow, the three drawn blocks, the planted faults and the crossed corners). CI took 10.5 minutes on 8 cores (72 CPU minutes). One startup run takes 2.1 to 2.5 CPU minutes.
+The drawn blocks have their own configurations of kind analog, which check DRC, LVS and the extraction and hold one row each on the block alone. All three end in `SIGNOFF PASS`.
+
+| Configuration | Row | Limit | tt / ss / ff (extracted) | Size |
+|---|---|---|---|---|
+| signoff/ota.toml | ota_gain, DC gain into the pass gate at 5 mA | 42 dB at least | 47.3 / 48.6 / 45.3 dB | 72.3 x 60.9 um |
+| signoff/adaptive_bias.toml | core_current after a 10 us ramp | 0.5 to 3 uA | 1.04 / 0.69 / 1.60 uA | 70.3 x 44.7 um |
+| signoff/pass_device.toml | replica_ratio at 5 mA | 60 to 160 | 88.5 / 82.7 / 93.0 | 112.0 x 115.5 um |
+
+The regulator's run ended in `SIGNOFF OPEN`. Every item that is not met stands in `signoff/pending`: the model, the logic bench and flow with their rows and fault, the unmet stretch row psrr_1m, and the planted fault startup_branch, which no row catches because the bias core starts from its own wiring capacitance on the extracted layout. The faults boost_mirror (caught by droop), core_ratio (caught by bias_startup) and replica_via (caught by LVS of the pass device) are caught. `make check` took about 21 minutes on 8 cores, 19 of them in the regulator's benches. One startup run takes 2.4 to 2.6 CPU minutes on the extracted core.
 
 ## Set-up and use
 
-The project needs the tools of the machine image: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog, Yosys (with read_slang), Python 3 with pytest, and `signoff`, the project's sign-off command. Only the last line `SIGNOFF PASS` of `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
+The project needs the tools of the machine image: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog, Yosys (with read_slang), KLayout (for the kit's PCells), Magic and Netgen, Python 3 with pytest and gdstk, and `signoff`, the project's sign-off command. Only the last line `SIGNOFF PASS` of `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make` | builds the trim logic and runs the whole regulator starting up and calibrating at the typical corner (`signoff sim signoff/hutch_vreg.toml startup --corner tt_1p20V_25C`), printing its figures |
-| `make check` | builds everything from source, runs the project's own tests and `signoff run signoff/hutch_vreg.toml`, then prints the open items; `.ci/run` installs the packages and calls it |
+| `make check` | builds everything from source (logic, synthesis, the dividers, the three layouts and their extraction), runs the project's own tests, signs off the three drawn blocks and then the regulator (`signoff run` on each configuration in `signoff/`), and prints the open items; `.ci/run` installs the packages and calls it |
+| `make layout` | draws the OTA, the bias core and the pass device into `build/gds` (`make layout-png` also redraws their pictures in `doc/`) |
+| `make crossings`, `make margins`, `make comparator-budget` | runs outside CI, recorded in the datasheet: each block's shortest bench at the crossings of the specification's ranges, the loop gain from 0.1 to 5 mA, and the comparator's noise and offset |
 | `make plots` | runs the startup bench at the typical corner and redraws `doc/startup_tt.png` (needs matplotlib, which CI does not install) |
 
 ## Files
@@ -64,8 +78,8 @@ The project needs the tools of the machine image: ngspice 45 with the IHP SG13G2
 |---|---|
 | `ip/` | one SPICE subcircuit a block, and `regulator.spice`, the analog top with estimated wire loads |
 | `rtl/sar_trim.sv` | the start-up trim state machine |
-| `benches/` | ngspice decks: startup, load_step, loop_gain, psrr, bias_start, with `fixtures.spice` (the 500 pF load and the idle trim code) and `logic_io.spice`, which runs the state machine through d_cosim and Icarus behind kit standard cells |
-| `scripts/` | the divider netlist generator (`ip/feedback_divider.spice` and `ip/cal_divider.spice` are its output, checked by `make check`), the startup bench's waveform figures and the datasheet plot |
-| `tests/` | tests of the project's own measurement code |
-| `signoff/` | the locked limits, the configuration and the list of open items |
-| `doc/` | datasheet, design review and design notes |
+| `benches/` | ngspice decks: startup, load_step, loop_gain, psrr, bias_start and comparator_noise for the regulator, ota_gain, bias_core and pass_ratio for the drawn blocks alone, with `fixtures.spice` (the 500 pF load and the idle trim code), `logic_io.spice`, which runs the state machine through d_cosim and Icarus behind kit standard cells, and `crossings.toml`, the configuration of the crossed corners run by `make crossings` |
+| `scripts/` | `draw_core.py`, the layout script of the three drawn blocks, `merge_fingers.py`, which folds the parallel fingers of an extracted netlist into one instance, the divider netlist generator (`ip/feedback_divider.spice` and `ip/cal_divider.spice` are its output, checked by `make check`), the startup bench's waveform figures and the datasheet plot |
+| `tests/` | tests of the project's own measurement and netlist code, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `signoff/` | the locked limits, the regulator's configuration, one configuration of kind analog for each drawn block, and the list of open items |
+| `doc/` | datasheet, design review, design notes, the start-up plot and one picture of each drawn block (written by `make plots` and `make layout-png`) |
