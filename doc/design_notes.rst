@@ -118,6 +118,9 @@ Drawn core
    * - Failure
      - Cause
      - Fix
+   * - The boost tail units and the sense diode units could not be drawn in one array.
+     - The sense diode belonged to the bias core and the boost tail to the OTA, which are drawn as separate cells.
+     - The sense diode (60 units) moved into the OTA beside the boost tail. The bias core keeps the replica limit, whose source is the OTA's nboost port, so neither cell's ports changed.
    * - The Miller capacitor of 2 x 9 pF failed MIM.g.
      - One MIM plate may not exceed 5625 um2.
      - Four plates of 54.8 x 54.8 um (4.5 pF each), placed over the pass transistor row.
