@@ -24,7 +24,7 @@ cw_sense sense 0 20f
 cw_nbias nbias 0 30f
 cw_nboost nboost 0 20f
 
-* pass gate released when reset ends, as in the whole circuit
+* pass gate clamp released when reset ends, as in the whole circuit
 vreset reset 0 pwl(0 0 10.25u 0 10.26u {vdd})
 ren reset en 1k
 

@@ -2,7 +2,6 @@
 """Draws the OTA, the adaptive-bias core and the pass device of hutch-vreg with gdstk."""
 
 import argparse
-import hashlib
 import json
 import math
 import os
@@ -83,25 +82,20 @@ def run_klayout(job, **variables):
 class Kit:
     """Devices from the kit's own PCells, made one at a time by KLayout and read back as gdstk cells."""
 
-    def __init__(self, folder):
-        self.folder = Path(folder)
-        self.folder.mkdir(parents=True, exist_ok=True)
-
     def devices(self, requests):
         """requests: {name: (pcell, {parameter: value})}; returns {name: gdstk.Cell}, each flattened."""
-        listing = [[name, pcell, {key: value for key, value in params.items()}]
-                   for name, (pcell, params) in sorted(requests.items())]
-        key = hashlib.sha1(json.dumps(listing, sort_keys=True).encode()).hexdigest()[:16]
-        target = self.folder / f"devices_{key}.gds"
-        if not target.exists():
-            request_file = self.folder / f"devices_{key}.json"
+        listing = [[name, pcell, params] for name, (pcell, params) in requests.items()]
+        with tempfile.TemporaryDirectory() as folder:
+            request_file, target = Path(folder) / "devices.json", Path(folder) / "devices.gds"
             request_file.write_text(json.dumps(listing))
             run_klayout(PCELL_JOB, kit=KIT_PYTHON, requests=request_file, target=target)
-        library = gdstk.read_gds(str(target))
-        cells = {cell.name: cell for cell in library.cells}
+            cells = {cell.name: cell for cell in gdstk.read_gds(str(target)).cells}
         missing = set(requests) - set(cells)
         if missing:
             raise RuntimeError(f"the kit made no cell for {sorted(missing)}")
+        for cell in cells.values():
+            # the kit's device texts would name nets in the extraction
+            cell.remove(*cell.labels)
         return {name: cells[name] for name in requests}
 
 
@@ -447,17 +441,6 @@ SEGMENTS = 5
 SEGMENT_PITCH = 1.4
 
 
-def bias_devices(kit, requests):
-    made = kit.devices({f"adaptive_bias_{name}": request for name, request in requests.items()})
-    cells = {}
-    for name in requests:
-        cell = made[f"adaptive_bias_{name}"]
-        # the kit's device texts would name nets in the extraction
-        cell.remove(*cell.labels)
-        cells[name] = cell
-    return cells
-
-
 def unique(items):
     return list(dict.fromkeys(item for item in items if item))
 
@@ -560,7 +543,7 @@ def turned(bounds):
 
 def draw_adaptive_bias(kit):
     cell = gdstk.Cell("adaptive_bias")
-    units = bias_devices(kit, UNITS)
+    units = kit.devices(UNITS)
     core, unit, mirror, pullup = units["core"], units["unit"], units["mirror"], units["pullup"]
     channel = {net: [0.3 + STRAP_PITCH * index, []] for index, net in enumerate(NETS)}
     x = 0.3 + STRAP_PITCH * len(NETS) + 1.0
@@ -592,7 +575,7 @@ def draw_adaptive_bias(kit):
     # taps sized to the rows
     limit_length = 33 * (terminals(unit)["width"] + LIMIT_SPACE) - LIMIT_SPACE
     pullup_length = terminals(pullup)["width"]
-    taps = bias_devices(kit, {
+    taps = kit.devices({
         "ptap": ("ptap1", {"w": f"{limit_length:.2f}u", "l": "1u"}),
         "ntap": ("ntap1", {"w": f"{pullup_length:.2f}u", "l": "1u"}),
     })
@@ -797,7 +780,8 @@ def main():
     arguments = parser.parse_args()
 
     folder = Path(arguments.folder)
-    kit = Kit(folder / "devices")
+    folder.mkdir(parents=True, exist_ok=True)
+    kit = Kit()
     for name in arguments.blocks:
         top = BLOCKS[name](kit)
         library = gdstk.Library(unit=1e-6, precision=1e-9)

@@ -31,7 +31,7 @@ def merge(text):
     if any(line.startswith("+") for line in lines):
         raise BadNetlist("continued lines are not read")
 
-    groups, order, kept = {}, [], []
+    groups, kept = {}, []
     for line in lines:
         words = line.split()
         if not words or words[0][0].upper() != "X" or len(words) < 6 or not MOS.match(words[5]):
@@ -44,7 +44,6 @@ def merge(text):
         key = (tuple(sorted((drain, source))), gate, body, model, tuple(sorted(values.items())))
         if key not in groups:
             groups[key] = [name, drain, gate, source, body, model, values, 0]
-            order.append(key)
             kept.append(key)
         groups[key][7] += count
 
