@@ -58,7 +58,7 @@ The drawn blocks have their own configurations of kind analog, which check DRC, 
 | signoff/adaptive_bias.toml | core_current after a 10 us ramp | 0.5 to 3 uA | 1.04 / 0.69 / 1.60 uA | 70.3 x 44.7 um |
 | signoff/pass_device.toml | replica_ratio at 5 mA | 60 to 160 | 88.5 / 82.7 / 93.0 | 112.0 x 115.5 um |
 
-The regulator's run ended in `SIGNOFF OPEN`. Every item that is not met stands in `signoff/pending`: the model, the logic bench and flow with their rows and fault, the unmet stretch row psrr_1m, and the planted fault startup_branch, which no row catches because the bias core starts from its own wiring capacitance on the extracted layout. The faults boost_mirror (caught by droop), core_ratio (caught by bias_startup) and replica_via (caught by LVS of the pass device) are caught. `.ci/run` on a clean clone took 19.5 minutes on 8 cores, 17 of them in the regulator's benches, with the same figures. One startup run takes 2.4 to 2.6 CPU minutes on the extracted core.
+The regulator's run ended in `SIGNOFF OPEN`. Every item that is not met stands in `signoff/pending`: the model, the logic bench and flow with their rows and fault, the unmet stretch row psrr_1m, and the planted fault startup_branch, which no row catches because the bias core starts from its own wiring capacitance on the extracted layout. The faults boost_mirror (caught by droop), core_ratio (caught by bias_startup) and replica_via (caught by LVS of the pass device) are caught. `.ci/run` on a clean clone took 19.5 and 21.4 minutes on 8 cores in two runs, 17 to 18 of them in the regulator's benches, with the same figures. One startup run takes 2.4 to 2.6 CPU minutes on the extracted core.
 
 ## Set-up and use
 
