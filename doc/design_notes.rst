@@ -145,3 +145,6 @@ Drawn core
    * - The start-up branch left unconnected (a planted fault) is not caught by bias_startup.
      - On the extracted core the bias core starts from its wiring capacitance during the 10 us ramp at every corner (0.69 to 1.58 uA), while the schematic stays at zero current at ss.
      - The fault stays listed as a miss, and a ratio slip in the same block (three of the four ratio units left as dummies, caught at every corner) is planted beside it.
+   * - A CI run failed the builds of two planted faults with a missing via_stack_code_pre.py in /tmp.
+     - The kit's PCell library writes each preprocessed module to the temporary folder under a fixed name and deletes it after loading. signoff built two faults at once, and one KLayout run deleted the file that the other was reading.
+     - Each KLayout run of scripts/draw_core.py gets its own temporary folder (TMPDIR). Three layout runs started together then all passed.

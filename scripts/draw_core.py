@@ -66,15 +66,16 @@ view.save_image(png, width, height)
 
 def run_klayout(job, **variables):
     """Runs a KLayout script in batch mode, with each variable given as a global string."""
-    with tempfile.NamedTemporaryFile("w", suffix=".py", delete=False) as script:
-        script.write(job)
-    try:
-        command = ["klayout", "-b", "-r", script.name]
+    # The kit's PCell library writes each preprocessed module to the temporary folder under a
+    # fixed name and deletes it after loading, so two runs at once (parallel fault builds) race
+    # on it: each run gets a temporary folder of its own.
+    with tempfile.TemporaryDirectory() as folder:
+        script = Path(folder) / "job.py"
+        script.write_text(job)
+        command = ["klayout", "-b", "-r", str(script)]
         for name, value in variables.items():
             command += ["-rd", f"{name}={value}"]
-        done = subprocess.run(command, capture_output=True, text=True)
-    finally:
-        os.unlink(script.name)
+        done = subprocess.run(command, capture_output=True, text=True, env={**os.environ, "TMPDIR": folder})
     if done.returncode != 0 or "ERROR" in done.stdout + done.stderr:
         raise RuntimeError(f"klayout failed:\n{done.stdout}{done.stderr}")
 
