@@ -6,17 +6,32 @@ RTL := rtl/sar_trim.sv
 RECORD := build/signoff/hutch_vreg.sim.startup/spec/startup/$(TYPICAL)/startup.dat
 BLOCKS := ota adaptive_bias pass_device
 CORNERS := tt_1p20V_25C ss_1p08V_m20C ff_1p32V_85C
+CURVES := load_step loop_gain psrr
 CROSSINGS := ss_1p32V_m20C ff_1p08V_85C ss_bcs_1p08V_m20C ff_wcs_1p32V_85C
 
-.PHONY: all startup plots logic synth dividers layout layout-png extracted test check crossings margins comparator-budget clean
+.PHONY: all startup plots curves model logic synth dividers layout layout-png extracted test check crossings margins comparator-budget clean
 
 all: startup
 
-startup: logic extracted
+startup: model logic extracted
 	signoff sim $(CONFIG) startup --corner $(TYPICAL) --samples 0
 
 plots: startup
 	$(PYTHON) scripts/plot_startup.py $(RECORD) doc/startup_tt.png --title "startup bench, $(TYPICAL), extracted core"
+
+# datasheet curves at the typical corner, run outside ci
+curves: model extracted
+	for bench in $(CURVES); do \
+	  signoff sim -j 2 $(CONFIG) $$bench --corner $(TYPICAL) --out build/curves/$$bench || exit 1; \
+	done
+	signoff sim -j 2 benches/curves.toml trim_sweep --corner $(TYPICAL) --out build/curves/trim_sweep
+	$(PYTHON) scripts/plot_datasheet.py build/curves doc --corner $(TYPICAL)
+
+model: build/model/regulator.osdi
+
+build/model/regulator.osdi: model/regulator.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 logic: build/sar_trim.vvp
 
@@ -52,7 +67,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # the drawn blocks sign off side by side, then the regulator on every core
-check: logic synth dividers extracted test
+check: model logic synth dividers extracted test
 	jobs=""; status=0; \
 	for block in $(BLOCKS); do signoff run signoff/$$block.toml > build/signoff_$$block.log 2>&1 & jobs="$$jobs $$!"; done; \
 	for job in $$jobs; do wait $$job || status=1; done; \
@@ -62,18 +77,18 @@ check: logic synth dividers extracted test
 	@cat signoff/pending
 
 # runs outside ci, recorded in the datasheet
-crossings: logic extracted
+crossings: model logic extracted
 	for corner in $(CROSSINGS); do \
 	  signoff sim benches/crossings.toml startup load_step psrr bias_start --corner $$corner --samples 0 --out build/crossings/$$corner; \
 	  signoff sim benches/crossings.toml loop_gain --corner $$corner --at iload=100u,5m --out build/crossings/$$corner.loop_gain; \
 	done 2>&1 | tee build/crossings.log
 
-margins: extracted
+margins: model extracted
 	for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) loop_gain --corner $$corner --at iload=100u,300u,1m,2m,5m --out build/margins/$$corner; \
 	done 2>&1 | tee build/margins.log
 
-comparator-budget:
+comparator-budget: model extracted
 	for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) comparator_noise --corner $$corner --out build/comparator/$$corner; \
 	done 2>&1 | tee build/comparator.log

@@ -27,7 +27,7 @@ bload vout 0 i=1m*v(step)*tanh(v(vout)/0.05)
 
 .control
 set num_threads=1
-save v(vout)
+save v(vout) @bload[i]
 tran 5n 14u 0 10n
 meas tran vout_light find v(vout) at=1.9u
 meas tran vout_min min v(vout) from=2u to=8u
@@ -35,5 +35,8 @@ meas tran vout_max max v(vout) from=8u to=14u
 let droop_v = vout_light - vout_min
 let overshoot_v = vout_max - vout_light
 print droop_v overshoot_v
+set wr_singlescale
+set wr_vecnames
+wrdata load_step.dat v(vout) @bload[i]
 .endc
 .end

@@ -45,5 +45,8 @@ meas ac phase_at_ugf find loop_phase at=ugf_hz
 meas ac dc_gain_db find vdb(loop) at=100
 let pm_deg = 180 + phase_at_ugf
 print ugf_hz pm_deg dc_gain_db
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.dat loop_mag loop_phase
 .endc
 .end

@@ -33,5 +33,9 @@ meas ac ripple_1m_db find vdb(vout) at=1meg
 let psrr_1k_db = -ripple_1k_db
 let psrr_1m_db = -ripple_1m_db
 print psrr_1k_db psrr_1m_db
+let psrr_db = -vdb(vout)
+set wr_singlescale
+set wr_vecnames
+wrdata psrr.dat psrr_db
 .endc
 .end
