@@ -9,7 +9,7 @@ CORNERS := tt_1p20V_25C ss_1p08V_m20C ff_1p32V_85C
 CURVES := load_step loop_gain psrr
 CROSSINGS := ss_1p32V_m20C ff_1p08V_85C ss_bcs_1p08V_m20C ff_wcs_1p32V_85C
 
-.PHONY: all startup plots curves model logic synth dividers layout layout-png extracted test check crossings margins comparator-budget clean
+.PHONY: all startup plots curves model model-records flow logic synth dividers layout layout-png extracted test check crossings margins comparator-budget clean
 
 all: startup
 
@@ -33,12 +33,24 @@ build/model/regulator.osdi: model/regulator.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
+# load-step records too long for ci, on the model set up at the typical corner
+model-records: model extracted
+	signoff sim $(CONFIG) model --corner $(TYPICAL) --out build/records/bench
+	SPICE_USERINIT_DIR=$(CURDIR)/build/records/bench/spice $(PYTHON) scripts/model_records.py \
+	  build/records/bench/spec/model/$(TYPICAL) build/records/$(TYPICAL) --corner $(TYPICAL) --rst doc/model_records.rst \
+	  2>&1 | tee build/records.log
+
 logic: build/sar_trim.vvp
 
 build/sar_trim.vvp: $(RTL)
 	mkdir -p build
 	printf '+timescale+1ns/1ps\n' > build/sar_trim.f
 	iverilog -g2012 -Wall -f build/sar_trim.f -s sar_trim -o $@ $(RTL)
+
+# runs outside ci, where the flow bench runs the flow in its own folder
+flow: $(RTL)
+	flow/run_flow.sh build/flow
+	$(PYTHON) scripts/flow_figures.py build/flow/logs/ihp-sg13g2/sar_trim/base build/flow/reports/ihp-sg13g2/sar_trim/base
 
 synth: $(RTL)
 	mkdir -p build
