@@ -38,7 +38,7 @@ model-records: model extracted
 	signoff sim $(CONFIG) model --corner $(TYPICAL) --out build/records/bench
 	SPICE_USERINIT_DIR=$(CURDIR)/build/records/bench/spice $(PYTHON) scripts/model_records.py \
 	  build/records/bench/spec/model/$(TYPICAL) build/records/$(TYPICAL) --corner $(TYPICAL) --rst doc/model_records.rst \
-	  2>&1 | tee build/records.log
+	  > build/records.log 2>&1; status=$$?; cat build/records.log; exit $$status
 
 logic: build/sar_trim.vvp
 
