@@ -6,7 +6,7 @@ RTL := rtl/sar_trim.sv
 RECORD := build/signoff/hutch_vreg.sim.startup/spec/startup/$(TYPICAL)/startup.dat
 BLOCKS := ota adaptive_bias pass_device
 CORNERS := tt_1p20V_25C ss_1p08V_m20C ff_1p32V_85C
-CURVES := load_step loop_gain psrr
+CURVES := load_step loop_gain psrr model
 CROSSINGS := ss_1p32V_m20C ff_1p08V_85C ss_bcs_1p08V_m20C ff_wcs_1p32V_85C
 
 .PHONY: all startup plots curves model model-records flow logic synth dividers layout layout-png extracted test check crossings margins comparator-budget clean

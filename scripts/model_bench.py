@@ -239,6 +239,14 @@ def load_step_decks(folder):
     return folder / "step_circuit.sp", folder / "step_model.sp"
 
 
+def keep_record(folder, name):
+    """Both forms of the load step write load_step.dat, so each is renamed before the next runs."""
+    record = folder / "load_step.dat"
+    if not record.is_file():
+        raise BenchError(f"the load step wrote no record for {name}")
+    record.rename(folder / name)
+
+
 def droop_of(log):
     values = {}
     for line in Path(log).read_text().splitlines():
@@ -343,7 +351,9 @@ def main():
         write_card(card, folder / "card.spice")
         circuit, model = load_step_decks(folder)
         droop_model = droop_of(run_deck(model, folder))
+        keep_record(folder, "load_step_model.dat")
         droop_circuit = droop_of(run_deck(circuit, folder))
+        keep_record(folder, "load_step_transistors.dat")
         error = droop_error_pct(droop_model, droop_circuit)
     except BenchError as error:
         print(f"model_bench: {error}", file=sys.stderr)

@@ -178,6 +178,10 @@ def read_all(runs, corner):
         },
         "psrr": lambda: read_psrr(run_folder(runs, "psrr", corner) / "psrr.dat"),
         "trim_sweep": lambda: read_trim_sweep(run_folder(runs, "trim_sweep", corner) / "trim_sweep.dat"),
+        "model": lambda: {
+            form: read_load_step(run_folder(runs, "model", corner) / f"load_step_{form}.dat")
+            for form in ("model", "transistors")
+        },
     }
     records, failures = {}, []
     for bench, reader in readers.items():
@@ -212,6 +216,21 @@ def draw_load_step(plt, record, corner, output):
     bottom.set_xlabel("time (us)")
     for axis in (top, bottom):
         axis.grid(alpha=0.3)
+    save(figure, output)
+
+
+def draw_model_step(plt, records, corner, output):
+    figure, axis = plt.subplots(figsize=(6.4, 4.2))
+    for form, color, label in (("transistors", "C0", "transistors, extracted core"), ("model", "C3", "model")):
+        axis.plot(records[form]["time_us"], records[form]["vout"], color=color, label=label)
+    axis.set_xlim(1.5, 4.0)
+    shown = [v for form in records.values() for t, v in zip(form["time_us"], form["vout"]) if 1.5 <= t <= 4.0]
+    axis.set_ylim(min(shown) - 0.02, max(shown) + 0.02)
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("vout (V)")
+    axis.set_title(f"model bench, {corner}, load step 0.1 to 5 mA in 100 ns")
+    axis.legend(loc="lower right")
+    axis.grid(alpha=0.3)
     save(figure, output)
 
 
@@ -299,6 +318,7 @@ def main(argv=None):
     draw_loop_gain(plt, records["loop_gain"], args.corner, doc / f"loop_gain_{suffix}.png")
     draw_psrr(plt, records["psrr"], args.corner, doc / f"psrr_{suffix}.png")
     draw_trim_code(plt, records["trim_sweep"], args.corner, doc / f"trim_code_{suffix}.png")
+    draw_model_step(plt, records["model"], args.corner, doc / f"load_step_model_{suffix}.png")
     return 0
 
 

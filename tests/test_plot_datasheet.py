@@ -195,6 +195,10 @@ def runs_from_cases(root):
         run = root / bench / "spec" / bench / folder
         run.mkdir(parents=True)
         shutil.copy(CASES / case, run / f"{bench}.dat")
+    model = root / "model" / "spec" / "model" / CORNER
+    model.mkdir(parents=True)
+    for form in ("model", "transistors"):
+        shutil.copy(CASES / "load_step_known.dat", model / f"load_step_{form}.dat")
 
 
 def png_size(path):
@@ -208,7 +212,7 @@ def test_figures_are_written(tmp_path):
     doc = tmp_path / "doc"
     doc.mkdir()
     assert plot.main([str(tmp_path / "runs"), str(doc)]) == 0
-    for name in ("load_step", "loop_gain", "psrr", "trim_code"):
+    for name in ("load_step", "loop_gain", "psrr", "trim_code", "load_step_model"):
         assert png_size(doc / f"{name}_tt.png") == (640, 420)
 
 
