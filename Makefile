@@ -34,11 +34,14 @@ build/model/regulator.osdi: model/regulator.va
 	openvaf $< -o $@
 
 # load-step records too long for ci, on the model set up at the typical corner
-model-records: model extracted
+model-records: model logic extracted
 	signoff sim $(CONFIG) model --corner $(TYPICAL) --out build/records/bench
 	SPICE_USERINIT_DIR=$(CURDIR)/build/records/bench/spice $(PYTHON) scripts/model_records.py \
 	  build/records/bench/spec/model/$(TYPICAL) build/records/$(TYPICAL) --corner $(TYPICAL) --rst doc/model_records.rst \
 	  > build/records.log 2>&1; status=$$?; cat build/records.log; exit $$status
+	$(PYTHON) scripts/logic_bench.py --card build/records/bench/spec/model/$(TYPICAL)/card.spice \
+	  --header build/records/bench/spec/model/$(TYPICAL)/header.spice --work build/records/calibration --jobs 4 \
+	  > build/calibration.log 2>&1; status=$$?; cat build/calibration.log; exit $$status
 
 logic: build/sar_trim.vvp
 
