@@ -122,7 +122,7 @@ def fit_pass(gate, current_high, current_low, vdd, ut):
         raise BenchError(f"the pass current does not rise with its drain voltage (ratio {ratio:.4f})")
     v_early = (drain_low - ratio * drain_high) / (ratio - 1)
     fitted = fit_inversion(vdd - gate[usable], current_high[usable] / (1 + drain_high / v_early), ut,
-                           thetas=np.arange(0.0, 1.0, 0.02))
+                           thetas=np.arange(0.0, 2.0, 0.04))
     return {"i_spec": fitted["i_spec"], "v_threshold": fitted["v_threshold"], "n_pass": fitted["n"],
             "theta": fitted["theta"], "v_early": v_early, "fit_rms": fitted["fit_rms"]}
 
