@@ -9,11 +9,15 @@ CORNERS := tt_1p20V_25C ss_1p08V_m20C ff_1p32V_85C
 CURVES := load_step loop_gain psrr model
 CROSSINGS := ss_1p32V_m20C ff_1p08V_85C ss_bcs_1p08V_m20C ff_wcs_1p32V_85C
 
-.PHONY: all startup plots curves model model-records flow logic synth dividers layout layout-png extracted test check crossings margins comparator-budget clean
+.PHONY: all deps startup plots curves model model-records flow logic synth dividers layout layout-png extracted test check crossings margins comparator-budget clean
 
 all: startup
 
-startup: model logic extracted
+# python packages that the scripts import; pip leaves installed ones alone
+deps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore pytest gdstk numpy matplotlib
+
+startup: deps model logic extracted
 	signoff sim $(CONFIG) startup --corner $(TYPICAL) --samples 0
 
 plots: startup
@@ -82,7 +86,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # the drawn blocks sign off side by side, then the regulator on every core
-check: model logic synth dividers extracted test
+check: deps model logic synth dividers extracted test
 	jobs=""; status=0; \
 	for block in $(BLOCKS); do signoff run signoff/$$block.toml > build/signoff_$$block.log 2>&1 & jobs="$$jobs $$!"; done; \
 	for job in $$jobs; do wait $$job || status=1; done; \

@@ -1,7 +1,7 @@
 hutch-vreg datasheet
 ====================
 
-hutch-vreg is an output-capacitorless LDO for 0.8 V at 0.1 to 5 mA from a 1.08 to 1.32 V supply, in IHP SG13G2 with sg13_lv devices. It trims its own output at power-up against a 0.75 V reference. The OTA, the adaptive-bias core and the pass device are drawn, and every figure on this page that involves them comes from their extracted layouts (capacitance only). The dividers, the comparator and the logic's buffer cells are simulated from their schematics with estimated wire loads on the nets between blocks. The regulator model is not built yet.
+hutch-vreg is an output-capacitorless LDO for 0.8 V at 0.1 to 5 mA from a 1.08 to 1.32 V supply, in IHP SG13G2 with sg13_lv devices. A three-current-mirror OTA with an NMOS input pair drives a PMOS pass device. A replica of the pass device feeds its current into the OTA's tail, so the tail is about 1 uA at light load and grows to about 50 uA at 5 mA and during fast load steps. At power-up a state machine trims the feedback divider against a 0.75 V reference by a successive-approximation search and then powers the comparator down. The OTA, the adaptive-bias core and the pass device are drawn, and every figure on this page that involves them comes from their extracted layouts (capacitance only). The dividers, the comparator and the logic's buffer cells are simulated from their schematics with estimated wire loads on the nets between blocks. The long load-step records come from a Verilog-A model whose parameters are taken from the extracted blocks at the same corner.
 
 Ports
 -----
@@ -23,7 +23,7 @@ Ports
      - regulated 0.8 V, 0.1 to 5 mA, on-chip load up to 500 pF
    * - vref
      - input
-     - 0.75 V reference from the system
+     - 0.75 V reference from the system, through up to 10 kOhm
    * - clk
      - input
      - 1 MHz clock for the trim search
@@ -34,15 +34,19 @@ Ports
      - output
      - high once the trim code is final
 
+Between the analog top (ip/regulator.spice) and the state machine (rtl/sar_trim.sv) the trim code trim[4:0], the comparator enable cal_en, its strobe cal_clk and its decision cal_out are exchanged. The state machine's outputs reach the analog side through sg13g2_buf_2 cells powered from vin.
+
 Operation
 ---------
 
-While rst_n is low the pass gate is clamped one diode drop below vin by a diode of 16 pass fingers, which limits the pass current during the supply ramp, and the trim code is 16, which places fb at exactly 15 of the 16 divider units, so vout is 0.8 V apart from the OTA offset. After rst_n rises the state machine waits 8 cycles, enables the comparator and the calibration divider for 2 cycles, and then tries each trim bit from the MSB down in 4 cycles. A bit is kept while the calibration tap (15/16 of vout) is below vref. The comparator and the calibration divider are powered down when done rises, 30 cycles after rst_n. One trim step is 0.42% of the output near code 16, and the range is 0.750 to 0.853 V.
+In regulation, fb is 15/16 of vout at code 16 and the OTA holds it at vref. The OTA's output current is limited to its tail current. At 0.1 mA the tail is the base current of the bias core plus the replica's share, about 3 uA in all at tt. When the load rises, vout falls, the OTA pulls the pass gate down, the replica's current rises with the pass current, and the sense diode mirrors it into the tail. The replica branch is capped near 70 uA at tt (44 uA at ss, 107 uA at ff) by a limit device in series with the sense diode. The Miller capacitor (18 pF in cap_cmim) with its 2 kOhm nulling resistor sets the light-load crossover near 0.4 MHz, and the boosted tail moves the crossover with the output pole up to about 9 MHz at 5 mA.
 
-.. list-table:: Trim sequence
+While rst_n is low the pass gate is clamped one diode drop below vin by a diode of 16 pass fingers, which limits the pass current during the supply ramp, and the trim code is 16. After rst_n rises the state machine waits 8 cycles, enables the comparator and the calibration divider for 2 cycles, and then tries each trim bit from the MSB down in 4 cycles. A bit is kept while the calibration tap (15/16 of vout) is below vref. The comparator and the calibration divider are powered down when done rises, 30 cycles after rst_n, and the code is held until the next reset. One trim step is 0.39% of fb (0.42% of vout near code 16), and the range is 0.750 to 0.853 V.
+
+.. list-table:: Trim sequence, counted in clock cycles after rst_n rises
    :header-rows: 1
 
-   * - Cycles after rst_n
+   * - Cycles
      - cal_en
      - Action
    * - 0 to 7
@@ -53,15 +57,17 @@ While rst_n is low the pass gate is clamped one diode drop below vin by a diode 
      - comparator and calibration divider biased
    * - 10 to 29
      - high
-     - five trials of 4 cycles, cal_clk strobed in the fourth
+     - five trials of 4 cycles: the trial bit is set at the first edge, cal_clk is high for the fourth cycle, and the bit is kept or cleared at the next edge
    * - 30 onwards
      - low
      - done high, code held
 
+With a 1 MHz clock the search ends 30 us after rst_n, and the calibrated output is reached within 31 cycles at every corner (row calibration_cycles below).
+
 Results
 -------
 
-The figures below come from ``signoff run signoff/hutch_vreg.toml`` on 2026-12-21 (the run that ``make check`` makes), with the three drawn blocks simulated from their extraction. Rows with samples use 10 fixed-seed mismatch samples at each corner. ff_wcs_1p32V_85C (fast MOS against wcs resistors and capacitors) is a corner of the project's own, added because the start-up peak was highest there. signoff's own table marks every row "schematic", because the dividers, the comparator and the buffer cells in each bench have no layout.
+The transistor figures below come from ``signoff run signoff/hutch_vreg.toml`` on 2026-12-21 (the run that ``make check`` makes), with the three drawn blocks simulated from their extraction. Rows with samples use 10 fixed-seed mismatch samples at each corner. ff_wcs_1p32V_85C (fast MOS against wcs resistors and capacitors) is a corner of the project's own, added because the start-up peak was highest there, and every row without a corner list runs there too. signoff's own table marks every row "schematic", because the dividers, the comparator and the buffer cells in each bench have no layout. The margin is the distance of the worst figure from its limit.
 
 .. list-table::
    :header-rows: 1
@@ -72,80 +78,313 @@ The figures below come from ``signoff run signoff/hutch_vreg.toml`` on 2026-12-2
      - ss_1p08V_m20C
      - ff_1p32V_85C
      - ff_wcs_1p32V_85C
-   * - Calibrated output, no mismatch
+     - Margin
+     - Source, bench
+   * - function_typical, calibrated output
+     - 0.788 to 0.812 V
+     - 0.7983 V
+     - not a row
+     - not a row
+     - not a row
+     - 10.3 mV
+     - extracted core, startup
+   * - function_corners, calibrated output
      - 0.788 to 0.812 V
      - 0.7983 V
      - 0.7981 V
      - 0.8003 V
      - 0.8004 V
-   * - Calibrated output, 10 samples
+     - 10.1 mV
+     - extracted core, startup
+   * - calibrated_output, 10 samples
      - 0.788 to 0.812 V
      - 0.7960 to 0.7996 V
      - 0.7960 to 0.7999 V
      - 0.7967 to 0.8004 V
      - not a row
-   * - Error before trim, 10 samples
+     - 8.0 mV
+     - extracted core, startup
+   * - untrimmed_error, 10 samples
      - printed only
      - -0.08 to +0.59%
      - -0.12 to +0.57%
      - +0.16 to +0.82%
      - not a row
-   * - Calibration cycles, 10 samples
+     - none
+     - extracted core, startup
+   * - calibration_cycles, 10 samples
      - 40 at most
      - 30 to 31
      - 26 to 31
      - 30
      - not a row
-   * - Start-up peak, 10 samples
+     - 9 cycles
+     - extracted core, startup
+   * - startup_peak, 10 samples
      - 0.88 V at most
      - 0.806 to 0.829 V
      - 0.800 to 0.827 V
      - 0.815 to 0.821 V
-     - 0.812 to 0.817 V
-   * - Quiescent current at 0.1 mA
+     - 0.812 to 0.817 V (startup_peak_crossed)
+     - 51 mV
+     - extracted core, startup
+   * - quiescent at 0.1 mA
      - 60 uA at most (tt)
      - 14.7 uA
      - 11.8 uA (not a row)
      - 19.6 uA (not a row)
      - 17.3 uA (not a row)
-   * - Droop, 0.1 to 5 mA in 100 ns
+     - 45.3 uA
+     - extracted core, startup
+   * - droop, 0.1 to 5 mA in 100 ns
      - 0.2 V at most
      - 0.135 V
      - 0.116 V
      - 0.160 V
      - 0.158 V
-   * - Phase margin at 0.1 mA
+     - 40 mV
+     - extracted core, load_step
+   * - phase_margin at 0.1 mA
      - 45 degrees at least
      - 63.7 degrees
      - 69.7 degrees
      - 56.4 degrees
      - 59.9 degrees
-   * - Phase margin at 5 mA
+     - 11.4 degrees
+     - extracted core, loop_gain
+   * - phase_margin at 5 mA
      - 45 degrees at least
      - 84.3 degrees
      - 96.2 degrees
      - 84.6 degrees
      - 78.2 degrees
-   * - PSRR at 1 kHz, 5 mA
+     - 33.2 degrees
+     - extracted core, loop_gain
+   * - psrr_1k, 5 mA
      - 40 dB at least
      - 48.9 dB
      - 48.2 dB
-     - 51.5 dB (47.7 dB at 1.08 V)
+     - 51.5 dB (47.7 dB at 1.08 V, psrr_1k_low_supply)
      - 51.6 dB
-   * - PSRR at 1 MHz, 5 mA (stretch)
+     - 7.7 dB
+     - extracted core, psrr
+   * - psrr_1m, 5 mA (stretch)
      - 20 dB at least
      - 14.3 dB
      - 12.2 dB
      - 15.0 dB
      - 13.6 dB
-   * - Bias core current after a 10 us ramp
+     - unmet by 7.8 dB
+     - extracted core, psrr
+   * - bias_startup, after a 10 us ramp
      - 0.5 uA at least
      - 1.04 uA
      - 0.69 uA
      - 1.60 uA
      - 1.26 uA
+     - 0.19 uA
+     - extracted core, bias_start
+   * - model_droop, model against transistors
+     - 15% at most
+     - 3.0%
+     - 3.5%
+     - 5.0%
+     - 4.8%
+     - 10.0 points
+     - model and extracted core, model
+   * - logic_bench, failures
+     - 0 at most
+     - 0
+     - no corner
+     - no corner
+     - no corner
+     - met
+     - logic (Icarus, and the model through d_cosim)
+   * - logic_setup_slack, worst of slow and fast
+     - 0 ns at least
+     - 798.655 ns
+     - no corner
+     - no corner
+     - no corner
+     - 798.655 ns
+     - routed logic, flow
+   * - logic_hold_slack, worst of slow and fast
+     - 0 ns at least
+     - 0.178 ns
+     - no corner
+     - no corner
+     - no corner
+     - 0.178 ns
+     - routed logic, flow
+   * - logic_route_violations
+     - 0 at most
+     - 0
+     - no corner
+     - no corner
+     - no corner
+     - met
+     - routed logic, flow
 
-The stretch PSRR at 1 MHz is not met. The loop crosses over at 7 to 10 MHz with 5 mA, so little loop gain is left at 1 MHz. The quiescent figures away from tt are single runs of the startup bench and are given for reference.
+The stretch PSRR at 1 MHz is not met. The loop crosses over at 7 to 10 MHz with 5 mA, so little loop gain is left at 1 MHz. The quiescent figures away from tt are single runs of the startup bench and are given for reference. The logic's rows run once at tt_1p20V_25C, which stands for no process corner: the logic bench runs in Icarus and the flow times its own slow and fast corners.
+
+Model
+-----
+
+model/regulator.va is compiled by OpenVAF (``make model``) and loaded in every ngspice run through the configuration's osdi key. It holds only continuous-time constructs. Its equations, with Ut the thermal voltage at the corner's temperature:
+
+- Pass device: i_pass = i_spec f² / (1 + theta f) (1 + vsd / v_early), with f = ln(1 + exp((vsg - v_threshold) / (2 n_pass Ut))). Its gate has c_gs to vin and c_gd to vout, and the Miller branch is c_c in series with r_c from the gate to vout.
+- Adaptive tail: the replica current is the pass channel current over n_replica, without the Early factor, because the replica's drain does not follow vout. It is capped as i_cap tanh(i / i_cap) and flows into the sense diode, whose node has c_boost and the diode law i_diode f², with f as above in v_diode and n_diode. The tail is i_base + k_boost times the diode current.
+- OTA: the pair steers the tail as tanh(vd / (2 n_ota Ut)), where vd is fb - vref less the OTA's systematic offset and less (v_gate - v_balance) / gain for its finite gain. Each side reaches the pass gate through its own mirrors with the time constant tau (i_mirror / i)^exponent, where i is the current that the side carries, so a side that starts near zero current is slow to turn on. The lag is written as the charge of that time constant, which keeps the equation explicit. The mirrors lose their drive within about 0.1 V of either rail, and the output node has c_out.
+- Dividers: fb = (ratio_zero + ratio_step code) vout, the feedback string draws vout / r_divider, and the calibration tap is cal_ratio vout behind r_tap. An offset parameter adds a loop offset for the trim benches.
+
+The model bench (``signoff sim signoff/hutch_vreg.toml model --corner NAME``, scripts/model_bench.py with the decks in benches/model) sets every parameter from block simulations at the corner it is given, through the same header and netlists as the other benches. The pass device is swept at vout 0.8 V and 0.65 V and its admittances are read at 0.1 and 5 mA. The pass device, bias core and OTA are then swept together for the replica ratio, the cap and the boost. The OTA's tanh, gain and output capacitance come from a DC sweep and an AC run, and its mirror time constants from steps of fb to either side at the base tail and with the 5 mA boost. The dividers are read at codes 0 and 31. The bench then runs benches/load_step.sp twice, once on the transistors and once with the model in place of the regulator, and prints the two droops and their difference.
+
+.. list-table:: Model parameters from the model bench, 2026-12-21, extracted core
+   :header-rows: 1
+
+   * - Parameter
+     - tt_1p20V_25C
+     - ss_1p08V_m20C
+     - ff_1p32V_85C
+     - ff_wcs_1p32V_85C
+   * - Pass law: i_spec, v_threshold, n_pass, theta
+     - 2.41 mA, 0.450 V, 1.33, 0.40
+     - 0.99 mA, 0.522 V, 1.24, 0.16
+     - 6.55 mA, 0.382 V, 1.38, 0.88
+     - 6.55 mA, 0.382 V, 1.38, 0.88
+   * - Pass v_early
+     - 0.56 V
+     - 0.49 V
+     - 0.65 V
+     - 0.65 V
+   * - c_gs, c_gd
+     - 0.64 pF, 0.42 pF
+     - 0.64 pF, 0.42 pF
+     - 0.65 pF, 0.41 pF
+     - 0.65 pF, 0.41 pF
+   * - c_c, r_c
+     - 17.9 pF, 2.05 kOhm
+     - 19.7 pF, 2.23 kOhm
+     - 16.1 pF, 1.87 kOhm
+     - 19.7 pF, 2.27 kOhm
+   * - n_replica, i_cap
+     - 41.4, 70.1 uA
+     - 42.8, 44.2 uA
+     - 41.4, 107 uA
+     - 40.9, 88.2 uA
+   * - i_base, k_boost
+     - 1.63 uA, 1.09
+     - 0.93 uA, 0.95
+     - 3.57 uA, 1.21
+     - 3.22 uA, 1.21
+   * - c_boost
+     - 0.41 pF
+     - 0.40 pF
+     - 0.42 pF
+     - 0.42 pF
+   * - n_ota, gain
+     - 1.27, 480
+     - 1.28, 312
+     - 1.24, 193
+     - 1.23, 193
+   * - Sink mirror: tau at i_mirror, exponent
+     - 98.7 ns at 1.16 uA, 0.69
+     - 124 ns at 0.77 uA, 0.71
+     - 66.5 ns at 2.26 uA, 0.67
+     - 76.0 ns at 1.91 uA, 0.68
+   * - Source mirror: tau at i_mirror, exponent
+     - 80.1 ns, 0.64
+     - 94.3 ns, 0.65
+     - 49.6 ns, 0.57
+     - 55.7 ns, 0.58
+   * - ratio_step, r_divider
+     - -0.003907, 320 kOhm
+     - -0.003907, 349 kOhm
+     - -0.003906, 292 kOhm
+     - -0.003906, 352 kOhm
+
+i_base and k_boost are the intercept and slope of a straight line through the tail against the sense current up to a fifth above its 5 mA value, so i_base lies above the base tail that the OTA has with no sense current (i_mirror in the table).
+
+.. list-table:: Load step 0.1 to 5 mA in 100 ns, model against transistors (model bench, 2026-12-21)
+   :header-rows: 1
+
+   * - Corner
+     - Droop, model
+     - Droop, extracted core
+     - Difference
+     - With the boost-mirror fault, model
+     - With the boost-mirror fault, extracted core
+   * - tt_1p20V_25C
+     - 0.1308 V
+     - 0.1348 V
+     - 3.0%
+     - 0.1777 V
+     - 0.1789 V
+   * - ss_1p08V_m20C
+     - 0.1118 V
+     - 0.1158 V
+     - 3.5%
+     - 0.1562 V
+     - 0.1571 V
+   * - ff_1p32V_85C
+     - 0.1516 V
+     - 0.1597 V
+     - 5.0%
+     - 0.2056 V
+     - 0.2066 V
+   * - ff_wcs_1p32V_85C
+     - 0.1503 V
+     - 0.1579 V
+     - 4.8%
+     - 0.2065 V
+     - 0.2077 V
+
+The model's droop lies 3 to 5% below the transistors', inside the 8% that was budgeted and the specification's 15%. The boost-mirror fault (the boost tail at a tenth of its width, tests/faults/boost_mirror.patch) was applied to a copy of the project, rebuilt with ``make extracted``, and the model bench was run at each corner. The model takes its tail from the faulted block, so its droop moves with the transistors' and the two still agree within 1%.
+
+.. figure:: load_step_model_tt.png
+
+   Load step at tt_1p20V_25C, model against the extracted core. Drawn by scripts/plot_datasheet.py (``make curves``) from the model bench's records.
+
+Long records on the model
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make model-records`` runs the model bench at tt_1p20V_25C and then scripts/model_records.py, which drives the model with steps from 0.1 mA to 1, 2 and 5 mA with edges of 10 ns, 100 ns and 1 us, and with trains of ten 0.1 to 5 mA pulses at half duty. Each step lasts 20 us before the load returns to 0.1 mA. Every record below is from the model, run on 2026-12-21, and every record ran to its end.
+
+.. include:: model_records.rst
+
+The 5 mA step with a 10 ns edge gives 169 mV of droop, the largest of the records and 31 mV under the specification's limit, which is given for 100 ns. At repetition rates of 100 kHz and more the mean output climbs (to 0.843 V at 1 MHz), because each release overshoots by about 108 mV and the OTA's light-load tail pulls the gate back up more slowly than the boosted tail pulled it down. The specification sets no row for trains of steps, so this is recorded here and not gated.
+
+Calibration over the trim range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make model-records`` then runs the logic bench's searches (scripts/logic_bench.py) around the model with the parameters that the model bench set at tt_1p20V_25C. The model's loop offset is swept over 68 values from +53.9 to -50.8 mV in half-code steps, so that every code from 0 to 31 is the code nearest to 0.8 V for two of them. Every search ended on the nearest code or one code below it (37 on the nearest, 31 one below, always where the offset puts 0.8 V about halfway between two codes), done rose at cycle 30, cal_en was low after done, and the code held for the three cycles after done that the bench watches. The output after the search lay between 798.1 and 806.1 mV, the upper end coming from the offsets above the range of code 0. No search failed (run of 2026-12-21, model).
+
+Trim logic
+----------
+
+rtl/sar_trim.sv is a synthesisable SystemVerilog state machine of 18 flip-flops. Its outputs change on the rising clock edge, and rst_n resets it asynchronously to code 16 with cal_en, cal_clk and done low.
+
+The logic bench (``signoff sim signoff/hutch_vreg.toml logic``, scripts/logic_bench.py) has two parts. The reset test (benches/sar_trim_reset.sv) runs in Icarus alone and fails on any unknown output from time zero, after a reset asserted at each clock edge of a search and after a short reset pulse, and checks a full search for every code (3533 checks). The searches run the state machine in Icarus through d_cosim around the regulator model in ngspice, with the comparator as an XSPICE latch on the calibration tap against vref, at the 68 loop offsets described above and with the model's default parameters, which are round values near the typical corner's. Each search is judged against the model's own output at every code, read in one DC run, and must end within one code of the nearest, with done at cycle 30, cal_en low after done and the code held. The bench printed 0 failures in the run of 2026-12-21, and 101 with the planted fault sar_keep, which keeps a trial bit while the tap is above vref.
+
+The logic is taken through the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform ihp-sg13g2) by flow/run_flow.sh at a 1 MHz clock, timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners of sg13g2_stdcell with a 5% derate. The flow bench runs the flow in its own folder and reads its reports. flow/README.rst gives the settings.
+
+.. list-table:: Flow results, flow bench of 2026-12-21 (routed logic)
+   :header-rows: 1
+
+   * - Figure
+     - Slow corner
+     - Fast corner
+   * - Setup slack
+     - 798.655 ns
+     - 799.454 ns
+   * - Hold slack
+     - 0.427 ns
+     - 0.178 ns
+   * - Route violations
+     - 0
+     - 0
+
+The routed logic has 1640 um2 of cells in a 70 by 70 um core. The flow's ``make lvs`` fails as installed and is not run, and the flow's KLayout DRC is not run either, so the routed logic has neither LVS nor a DRC of its own.
 
 Stability
 ---------
@@ -275,6 +514,41 @@ The calibration's error budget below is an estimate. ngspice has no periodic noi
 
 The sum is within the specification's 1.5% with room for the OTA's offset drift between calibration and use. The calibrated output measured over 10 samples at each corner lies between 0.7960 and 0.8004 V.
 
+Start-up
+--------
+
+During the 10 us supply ramp the clamp limits the pass current to a few times the OTA's sink current, so vout rises only part of the way and is not regulated until rst_n rises. Without mismatch it reaches 0.54 V at tt, 0.80 V at ss and 0.31 V at ff during the ramp, and it falls back somewhat before the ramp ends (to 0.36 V at tt). When rst_n rises the clamp is released, and the OTA, whose gate starts close to its working point, brings vout to 0.8 V within about 3 us, well ahead of the first comparison 13 cycles later. The peak over the whole start-up without mismatch is 0.807 V at tt and 0.818 V at ff.
+
+.. figure:: startup_tt.png
+
+   Start-up and calibration at tt_1p20V_25C, 0.1 mA, extracted core. Generated by ``scripts/plot_startup.py`` (``make plots``) from the startup bench record.
+
+Supply current
+--------------
+
+At 0.1 mA and tt the regulator draws 14.7 uA besides the load, with the comparator and the calibration divider off (startup bench, extracted core). The feedback divider takes 2.5 uA, the bias core and its replica limit stack about 3 uA, the OTA about 7.5 uA with the replica share of its tail, and the replica branch about 1.5 uA.
+
+Curves
+------
+
+The curves below are drawn by scripts/plot_datasheet.py (``make curves``) from the records of the load_step, loop_gain, psrr and model benches and of the trim_sweep deck (benches/curves.toml), all run at tt_1p20V_25C on the extracted core on 2026-12-21. The start-up curve above is drawn by scripts/plot_startup.py (``make plots``).
+
+.. figure:: load_step_tt.png
+
+   Load step from 0.1 to 5 mA and back with 100 ns edges (load_step bench, extracted core).
+
+.. figure:: loop_gain_tt.png
+
+   Loop gain at 0.1 and 5 mA (loop_gain bench, extracted core).
+
+.. figure:: psrr_tt.png
+
+   Supply rejection at 5 mA (psrr bench, extracted core).
+
+.. figure:: trim_code_tt.png
+
+   Output against trim code at 0.1 mA, with the ideal divider's output for comparison (trim_sweep deck, extracted core). The output rises at every code, in steps of 2.95 to 3.78 mV, and lies about 0.21% above the ideal divider's output, from 0.7516 V at code 0 to 0.8551 V at code 31.
+
 Layout
 ------
 
@@ -314,16 +588,7 @@ The regulator's benches simulate Magic's extraction of each block with its paral
 
    Pass device layout, drawn by scripts/draw_core.py. The four Miller plates cover the transistor row.
 
-Start-up
---------
+Open items
+----------
 
-During the 10 us supply ramp the clamp limits the pass current to a few times the OTA's sink current, so vout rises only part of the way and is not regulated until rst_n rises. Without mismatch it reaches 0.54 V at tt, 0.80 V at ss and 0.31 V at ff during the ramp, and it falls back somewhat before the ramp ends (to 0.36 V at tt). When rst_n rises the clamp is released, and the OTA, whose gate starts close to its working point, brings vout to 0.8 V within about 3 us, well ahead of the first comparison 13 cycles later. The peak over the whole start-up without mismatch is 0.807 V at tt and 0.818 V at ff.
-
-.. figure:: startup_tt.png
-
-   Start-up and calibration at tt_1p20V_25C, 0.1 mA, extracted core. Generated by ``scripts/plot_startup.py`` (``make plots``) from the startup bench record.
-
-Supply current
---------------
-
-At 0.1 mA and tt the regulator draws 14.7 uA besides the load, with the comparator and the calibration divider off (startup bench, extracted core). The feedback divider takes 2.5 uA, the bias core and its replica limit stack about 3 uA, the OTA about 7.5 uA with the replica share of its tail, and the replica branch about 1.5 uA.
+Two items stand in signoff/pending. The stretch row psrr_1m is unmet by 7.8 dB at ss, because the loop crosses over at 7 to 10 MHz with 5 mA and leaves little gain at 1 MHz. The planted fault startup_branch (the bias core's start-up branch left unconnected) is not caught by bias_startup, because on the extracted layout the bias core starts from its own wiring capacitance during the 10 us ramp at every corner. The same row catches the ratio slip core_ratio. The other planted faults are caught: boost_mirror by droop, replica_via by LVS of the pass device, core_ratio by bias_startup and sar_keep by logic_bench.

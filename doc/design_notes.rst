@@ -107,6 +107,18 @@ Trim logic and co-simulation
    * - The untrimmed error was taken from a window before time zero.
      - The strobe was read against half the instantaneous vin, which a few microvolts on cal_clk cross at the start of the ramp.
      - Logic levels are read against half the final supply, and the first strobe is taken after rst_n rises. A test covers a strobe glitch before reset.
+   * - The co-simulated reset test could not show an unknown output.
+     - In the d_cosim run trim read 00000 from time zero until the first clock edge, where Icarus alone shows the reset code at once, so the co-simulation passes no unknown value to ngspice that a check could see.
+     - Unknown outputs are tested in Icarus alone (benches/sar_trim_reset.sv), from time zero and after a reset at every clock edge of a search.
+   * - ``$isunknown`` of a concatenation returned 1 with every bit known.
+     - Seen with the Icarus version of this machine.
+     - The reset test reduces the outputs with XOR and compares the result with 1'bx.
+   * - A broken state machine build ran all 68 searches for over ten minutes before the bench failed.
+     - The bench waited for every search before reading any of them.
+     - The bench refuses a build older than the RTL and stops at the first ngspice error.
+   * - The table of the model's output at every code took 2 minutes.
+     - Each of the 32 operating points loaded the kit's libraries and left a plot behind.
+     - The table deck holds only the model copies and their loads, without the output capacitor, and clears the results after each point. It now takes about 2 s.
 
 Drawn core
 ----------
@@ -148,3 +160,29 @@ Drawn core
    * - A CI run failed the builds of two planted faults with a missing via_stack_code_pre.py in /tmp.
      - The kit's PCell library writes each preprocessed module to the temporary folder under a fixed name and deletes it after loading. signoff built two faults at once, and one KLayout run deleted the file that the other was reading.
      - Each KLayout run of scripts/draw_core.py gets its own temporary folder (TMPDIR). Three layout runs started together then all passed.
+
+Model
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The model's droop was 12.5% under the transistors' at tt (0.118 against 0.135 V), with one lag on the OTA's output whose time constant followed the tail.
+     - The boosted tail sped the model's lag up at once, while in the transistors each mirror must first charge its own gates, and the sink side starts near zero current.
+     - Each side of the pair has its own lag, whose time constant follows the current that the side carries. The constants come from steps of fb at the base tail and with the 5 mA boost. The error fell to 3.0% at tt and at most 5.0% at the four corners.
+   * - The state-dependent time constant, written as tau times ddt, stopped the load step with a too small timestep.
+     - OpenVAF makes an implicit equation of a time constant that depends on the state it multiplies.
+     - The lag is written as ddt of the integral of the time constant over the current, a charge, which is explicit.
+   * - The boost in the model rose 8 ns ahead of the transistors' during a load step.
+     - A fixed boost delay had been read from a fast step to a large sense current, where the sense diode is fast. At the few microamps of light load its gate capacitance makes it much slower.
+     - The sense diode is a node of the model with its measured capacitance (0.4 pF) and the diode law fitted to the bias core's sweep.
+   * - The replica's share rose by about 13% more than the transistors' when vout dropped.
+     - The share was taken from the pass current with its Early factor, but the replica's drain sits on the sense node and does not follow vout.
+     - The share is taken from the channel current, and the replica ratio is fitted against it.
+   * - The pass current of the model was 5 to 14% high above 7 mA with vout under 0.7 V.
+     - The inversion law had no mobility reduction, and the Early voltage was read between 0.8 and 0.7 V only.
+     - A mobility-reduction term, and the Early voltage read between 0.8 and 0.65 V, the range of the droop.

@@ -44,11 +44,13 @@ Every figure below comes from `signoff run signoff/hutch_vreg.toml` on 2026-12-2
 | calibration_cycles | 40 at most | 30 to 31 | 31 | startup, samples | extracted core |
 | startup_peak | 0.88 V at most | 0.806 to 0.829 V | 0.829 V (tt) | startup, samples | extracted core |
 | startup_peak_crossed (own row) | 0.88 V at most | | 0.817 V (ff_wcs) | startup, samples | extracted core |
-| model_droop | 15% at most | not built | | model | pending |
+| model_droop | 15% at most | 3.0% | 5.0% (ff) | model | model against extracted core |
 | psrr_1m (stretch) | 20 dB at least | 14.3 dB | 12.2 dB (ss), unmet | psrr | extracted core |
 | bias_startup | 0.5 uA at least | 1.04 uA | 0.69 uA (ss) | bias_start | extracted core |
-| logic_bench | 0 failures | not built | | logic | pending |
-| logic_setup_slack, logic_hold_slack, logic_route_violations | 0 at least, 0 at most | not built | | flow | pending |
+| logic_bench | 0 failures | 0 | (no corner) | logic | logic in Icarus, with the model through d_cosim |
+| logic_setup_slack | 0 ns at least | 798.655 ns | (worst of slow and fast) | flow | routed logic |
+| logic_hold_slack | 0 ns at least | 0.178 ns | (worst of slow and fast) | flow | routed logic |
+| logic_route_violations | 0 at most | 0 | (no corner) | flow | routed logic |
 
 The drawn blocks have their own configurations of kind analog, which check DRC, LVS and the extraction and hold one row each on the block alone. All three end in `SIGNOFF PASS`.
 
@@ -58,19 +60,22 @@ The drawn blocks have their own configurations of kind analog, which check DRC, 
 | signoff/adaptive_bias.toml | core_current after a 10 us ramp | 0.5 to 3 uA | 1.04 / 0.69 / 1.60 uA | 70.3 x 44.7 um |
 | signoff/pass_device.toml | replica_ratio at 5 mA | 60 to 160 | 88.5 / 82.7 / 93.0 | 112.0 x 115.5 um |
 
-The regulator's run ended in `SIGNOFF OPEN`. Every item that is not met stands in `signoff/pending`: the model, the logic bench and flow with their rows and fault, the unmet stretch row psrr_1m, and the planted fault startup_branch, which no row catches because the bias core starts from its own wiring capacitance on the extracted layout. The faults boost_mirror (caught by droop), core_ratio (caught by bias_startup) and replica_via (caught by LVS of the pass device) are caught. `.ci/run` on a clean clone took 19.5 and 21.4 minutes on 8 cores in two runs, 17 to 18 of them in the regulator's benches, with the same figures. One startup run takes 2.4 to 2.6 CPU minutes on the extracted core.
+The regulator's run ended in `SIGNOFF OPEN`. Two items stand in `signoff/pending`: the unmet stretch row psrr_1m, and the planted fault startup_branch, which no row catches because the bias core starts from its own wiring capacitance on the extracted layout. The faults boost_mirror (caught by droop), core_ratio (caught by bias_startup), replica_via (caught by LVS of the pass device) and sar_keep (caught by the logic bench) are caught. The model's droop lies 3.0 to 5.0% under the transistors' at the four corners, and with the boost-mirror fault it moves with them (0.178 against 0.179 V at tt). CI_TIME
 
 ## Set-up and use
 
-The project needs the tools of the machine image: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog, Yosys (with read_slang), KLayout (for the kit's PCells), Magic and Netgen, Python 3 with pytest and gdstk, and `signoff`, the project's sign-off command. Only the last line `SIGNOFF PASS` of `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
+The project needs the tools of the machine image: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, OpenVAF, Icarus Verilog, Yosys (with read_slang), OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout (for the kit's PCells), Magic and Netgen, Python 3 with pytest, gdstk, numpy and matplotlib, and `signoff`, the project's sign-off command. On a fresh machine two commands do all the set-up and work: `make` runs the main job and `make check` passes the tests, and each first installs the Python packages (`make deps`). Only the last line `SIGNOFF PASS` of `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the trim logic and runs the whole regulator starting up and calibrating at the typical corner (`signoff sim signoff/hutch_vreg.toml startup --corner tt_1p20V_25C`), printing its figures |
-| `make check` | builds everything from source (logic, synthesis, the dividers, the three layouts and their extraction), runs the project's own tests, signs off the three drawn blocks and then the regulator (`signoff run` on each configuration in `signoff/`), and prints the open items; `.ci/run` installs the packages and calls it |
+| `make` | builds the model and the trim logic, draws and extracts the core, and runs the whole regulator starting up and calibrating at the typical corner (`signoff sim signoff/hutch_vreg.toml startup --corner tt_1p20V_25C`), printing its figures |
+| `make check` | builds everything from source (the model, the logic, synthesis, the dividers, the three layouts and their extraction), runs the project's own tests, signs off the three drawn blocks and then the regulator (`signoff run` on each configuration in `signoff/`), and prints the open items; `.ci/run` installs the packages and calls it |
 | `make layout` | draws the OTA, the bias core and the pass device into `build/gds` (`make layout-png` also redraws their pictures in `doc/`) |
 | `make crossings`, `make margins`, `make comparator-budget` | runs outside CI, recorded in the datasheet: each block's shortest bench at the crossings of the specification's ranges, the loop gain from 0.1 to 5 mA, and the comparator's noise and offset |
-| `make plots` | runs the startup bench at the typical corner and redraws `doc/startup_tt.png` (needs matplotlib, which CI does not install) |
+| `make plots` | runs the startup bench at the typical corner and redraws `doc/startup_tt.png` |
+| `make curves` | runs the load_step, loop_gain, psrr and model benches and the trim sweep at the typical corner and redraws the datasheet's curves |
+| `make model-records` | runs the model bench at the typical corner, then the long load-step records and the calibration over the whole trim range on the model, and writes `doc/model_records.rst` |
+| `make flow` | takes the trim logic through the stock OpenROAD flow into `build/flow` and prints its slacks and violations (CI runs it inside the flow bench) |
 
 ## Files
 
@@ -78,8 +83,10 @@ The project needs the tools of the machine image: ngspice 45 with the IHP SG13G2
 |---|---|
 | `ip/` | one SPICE subcircuit a block, and `regulator.spice`, the analog top with estimated wire loads |
 | `rtl/sar_trim.sv` | the start-up trim state machine |
-| `benches/` | ngspice decks: startup, load_step, loop_gain, psrr, bias_start and comparator_noise for the regulator, ota_gain, bias_core and pass_ratio for the drawn blocks alone, with `fixtures.spice` (the 500 pF load and the idle trim code), `logic_io.spice`, which runs the state machine through d_cosim and Icarus behind kit standard cells, and `crossings.toml`, the configuration of the crossed corners run by `make crossings` |
-| `scripts/` | `draw_core.py`, the layout script of the three drawn blocks, `merge_fingers.py`, which folds the parallel fingers of an extracted netlist into one instance, the divider netlist generator (`ip/feedback_divider.spice` and `ip/cal_divider.spice` are its output, checked by `make check`), the startup bench's waveform figures and the datasheet plot |
+| `model/regulator.va` | the regulator's Verilog-A model, compiled by OpenVAF |
+| `flow/` | the OpenROAD flow script of the trim logic, its configuration, constraints and notes |
+| `benches/` | ngspice decks: startup, load_step, loop_gain, psrr, bias_start and comparator_noise for the regulator, ota_gain, bias_core and pass_ratio for the drawn blocks alone, with `fixtures.spice` (the 500 pF load and the idle trim code), `logic_io.spice`, which runs the state machine through d_cosim and Icarus behind kit standard cells, `sar_trim_reset.sv`, the Icarus reset test, `model/`, the model bench's characterisation decks and the long records' deck, `trim_sweep.sp`, and `crossings.toml` and `curves.toml`, the configurations run by `make crossings` and `make curves` |
+| `scripts/` | `draw_core.py`, the layout script of the three drawn blocks, `merge_fingers.py`, which folds the parallel fingers of an extracted netlist into one instance, the divider netlist generator (`ip/feedback_divider.spice` and `ip/cal_divider.spice` are its output, checked by `make check`), the startup bench's waveform figures, the model bench, the long records, the logic bench, the flow's figures and the datasheet plots |
 | `tests/` | tests of the project's own measurement and netlist code, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the locked limits, the regulator's configuration, one configuration of kind analog for each drawn block, and the list of open items |
-| `doc/` | datasheet, design review, design notes, the start-up plot and one picture of each drawn block (written by `make plots` and `make layout-png`) |
+| `doc/` | datasheet, design review, design notes, the datasheet's curves and one picture of each drawn block (written by `make plots`, `make curves` and `make layout-png`), and `model_records.rst`, written by `make model-records` |
