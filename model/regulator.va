@@ -6,49 +6,51 @@ module regulator_model(vin, vss, vout, vref, trim0, trim1, trim2, trim3, trim4, 
     electrical vin, vss, vout, vref, trim0, trim1, trim2, trim3, trim4, cal_tap;
     electrical gate, comp, boost, source, sink;
 
+    // defaults are the model bench's figures at tt_1p20V_25C, rounded
     // loop offset at the ota input, swept by the trim benches
     parameter real offset = 0.0;
 
     // dividers
     parameter real ratio_zero = 1.0 from (0:1];
     parameter real ratio_step = -0.00390625 from (-1:0];
-    parameter real r_divider = 300e3 from (0:inf);
+    parameter real r_divider = 320e3 from (0:inf);
     parameter real cal_ratio = 0.9375 from (0:1];
-    parameter real r_tap = 20e3 from (0:inf);
+    parameter real r_tap = 17.8e3 from (0:inf);
 
     // ota
-    parameter real i_base = 1.2e-6 from (0:inf);
-    parameter real n_ota = 1.25 from (0:inf);
-    parameter real ota_offset = 0.0;
-    parameter real gain = 220 from (0:inf);
-    parameter real v_balance = 0.84;
-    parameter real c_out = 0.3e-12 from [0:inf);
+    parameter real i_base = 1.6e-6 from (0:inf);
+    parameter real n_ota = 1.27 from (0:inf);
+    parameter real ota_offset = 2.1e-3;
+    parameter real gain = 480 from (0:inf);
+    parameter real v_balance = 0.87;
+    parameter real c_out = 0.18e-12 from [0:inf);
     parameter real tau_source = 80e-9 from (0:inf);
-    parameter real tau_sink = 80e-9 from (0:inf);
-    parameter real i_mirror = 1.2e-6 from (0:inf);
-    parameter real source_exponent = 0.6 from [0:0.95];
-    parameter real sink_exponent = 0.6 from [0:0.95];
-    parameter real v_swing = 0.1 from (0:inf);
+    parameter real tau_sink = 99e-9 from (0:inf);
+    parameter real i_mirror = 1.16e-6 from (0:inf);
+    parameter real source_exponent = 0.64 from [0:0.95];
+    parameter real sink_exponent = 0.69 from [0:0.95];
+    parameter real v_room_source = 0.04 from (0:inf);
+    parameter real v_room_sink = 0.05 from (0:inf);
 
     // adaptive tail
-    parameter real n_replica = 80 from (0:inf);
-    parameter real i_cap = 75e-6 from (0:inf);
-    parameter real k_boost = 1.1 from [0:inf);
-    parameter real i_diode = 1e-6 from (0:inf);
-    parameter real v_diode = 0.3;
-    parameter real n_diode = 1.3 from (0:inf);
+    parameter real n_replica = 41 from (0:inf);
+    parameter real i_cap = 70e-6 from (0:inf);
+    parameter real k_boost = 1.09 from [0:inf);
+    parameter real i_diode = 61e-6 from (0:inf);
+    parameter real v_diode = 0.28;
+    parameter real n_diode = 1.1 from (0:inf);
     parameter real c_boost = 0.4e-12 from (0:inf);
 
     // pass device
-    parameter real i_spec = 1e-3 from (0:inf);
+    parameter real i_spec = 2.4e-3 from (0:inf);
     parameter real v_threshold = 0.45;
-    parameter real n_pass = 1.3 from (0:inf);
-    parameter real theta = 0.0 from [0:inf);
-    parameter real v_early = 2.0 from (0:inf);
-    parameter real c_gs = 0.6e-12 from [0:inf);
-    parameter real c_gd = 0.4e-12 from [0:inf);
-    parameter real c_c = 18e-12 from (0:inf);
-    parameter real r_c = 2e3 from (0:inf);
+    parameter real n_pass = 1.33 from (0:inf);
+    parameter real theta = 0.4 from [0:inf);
+    parameter real v_early = 0.56 from (0:inf);
+    parameter real c_gs = 0.64e-12 from [0:inf);
+    parameter real c_gd = 0.42e-12 from [0:inf);
+    parameter real c_c = 17.9e-12 from (0:inf);
+    parameter real r_c = 2.05e3 from (0:inf);
 
     real ut, code, ratio, fb, vd, balance, i_tail, steer, source_room, sink_room;
     real inversion, i_channel, i_pass, i_sense, i_boost;
@@ -123,8 +125,8 @@ module regulator_model(vin, vss, vout, vref, trim0, trim1, trim2, trim3, trim4, 
         I(sink, vss) <+ ddt(mirror_charge(V(sink, vss), 1e6 * i_mirror, tau_sink, sink_exponent));
 
         // the mirrors run out of room near either rail
-        source_room = tanh(max(V(vin, gate), 0) / v_swing);
-        sink_room = tanh(max(V(gate, vss), 0) / v_swing);
+        source_room = tanh(max(V(vin, gate), 0) / v_room_source);
+        sink_room = tanh(max(V(gate, vss), 0) / v_room_sink);
         I(vin, gate) <+ 1e-6 * V(source, vss) * source_room;
         I(gate, vss) <+ 1e-6 * V(sink, vss) * sink_room;
         I(gate, vss) <+ c_out * ddt(V(gate, vss));

@@ -194,6 +194,20 @@ def fit_ota(difference, current, balance, ut):
     return {"n_ota": saturated / (2 * ut * slope), "gm": slope, "i_saturated": saturated}
 
 
+def output_room(voltage, current, supply):
+    """Distance from the rail at which the saturated output current has fallen to tanh(1) of its mid-range value."""
+    magnitude = np.abs(current)
+    middle = np.interp(supply / 2, voltage, magnitude)
+    if middle <= 0:
+        raise BenchError("the ota gives no current at mid-range")
+    level = math.tanh(1) * middle
+    low, high = voltage < supply / 2, voltage > supply / 2
+    if magnitude[0] < magnitude[-1]:
+        # sinking: the current fails towards vss
+        return crossing(voltage[low][::-1], magnitude[low][::-1], level)
+    return supply - crossing(voltage[high], magnitude[high], level)
+
+
 def droop_error_pct(droop_model, droop_circuit):
     if droop_circuit <= 0 or droop_model <= 0:
         raise BenchError(f"a droop is not positive (model {droop_model:g} V, transistors {droop_circuit:g} V)")
@@ -301,6 +315,9 @@ def characterise(folder, vdd, temp):
     card["v_balance"] = vg_light
     card["ota_offset"] = balance - VREF
     card["c_out"] = echoes[("all", "c_out")]
+    for side in ("source", "sink"):
+        room = read_table(folder / f"ota_room_{side}.dat", ["iout"])
+        card[f"v_room_{side}"] = output_room(room["v-sweep"], room["iout"], vdd)
 
     # mirror speed, from steps of fb to either side at the base tail and with the heavy-load boost
     card["i_mirror"] = fitted["i_saturated"]

@@ -186,3 +186,21 @@ def test_load_step_decks_differ_only_in_the_regulator(tmp_path):
     assert shared == [line for line in model_lines[1:]
                       if not line.startswith((".include", "nregulator", "rtap"))]
     assert not any(line.startswith((".lib", ".param vdd")) for line in circuit_lines + model_lines)
+
+
+def test_output_room_of_a_sourcing_output():
+    voltage = np.arange(0, 1.2001, 0.002)
+    current = -1.1e-6 * np.tanh((1.2 - voltage) / 0.06)
+    assert bench.output_room(voltage, current, 1.2) == pytest.approx(0.06, abs=0.002)
+
+
+def test_output_room_of_a_sinking_output():
+    voltage = np.arange(0, 1.2001, 0.002)
+    current = 1.1e-6 * np.tanh(voltage / 0.03)
+    assert bench.output_room(voltage, current, 1.2) == pytest.approx(0.03, abs=0.002)
+
+
+def test_an_output_without_current_fails():
+    voltage = np.arange(0, 1.2001, 0.002)
+    with pytest.raises(bench.BenchError, match="no current"):
+        bench.output_room(voltage, np.zeros_like(voltage), 1.2)

@@ -25,6 +25,18 @@ meas dc fb_balance when iout=0
 set balance = "$&fb_balance"
 echo "all fb_balance $balance"
 
+* output current over the output range, saturated to either side
+let supply = v(vin)[0]
+set supply = "$&supply"
+alter vfb dc=0.9
+dc vout 0 $supply 2m
+let iout = -i(vout)
+wrdata ota_room_source.dat iout
+alter vfb dc=0.6
+dc vout 0 $supply 2m
+let iout = -i(vout)
+wrdata ota_room_sink.dat iout
+
 * output admittance at balance
 alter vfb dc=$balance
 alter vout ac=1
