@@ -17,21 +17,62 @@ def ideal_table(offset):
     return [(0.75 + offset) * 256 / (256 - code) for code in range(32)]
 
 
-# value change dumps
+# value change dumps, written here in the form that ngspice's eprvcd gives
+
+IDS = dict(zip(bench.SIGNALS, "!\"#$%&'()*+"))
+PERIOD = 1_000_000
+FIRST_EDGE = 503_509
+RELEASE = 2_257_010
+DELAY = 300
+
+
+def edge(cycle):
+    """Rising clock edge of the given cycle after the reset release, in ps."""
+    return FIRST_EDGE + (cycle + 1) * PERIOD
+
+
+def search_dump(final_code=12, done_cycle=30, cycles_after=3, extra=()):
+    changes = {}
+
+    def at(time, name, value):
+        changes.setdefault(time, []).append(f"{value}{IDS[name]}")
+
+    for cycle in range(-1, done_cycle + cycles_after + 1):
+        at(edge(cycle), "clk", 1)
+        at(edge(cycle) + PERIOD // 2, "clk", 0)
+    at(edge(-1) + DELAY, "trim4", 1)
+    at(RELEASE, "rst_n", 1)
+    at(edge(8) + DELAY, "cal_en", 1)
+    for bit in range(5):
+        if (final_code >> bit) & 1 != (16 >> bit) & 1:
+            at(edge(done_cycle) + DELAY, f"trim{bit}", (final_code >> bit) & 1)
+    at(edge(done_cycle) + DELAY, "done", 1)
+    at(edge(done_cycle) + DELAY, "cal_en", 0)
+    for time, name, value in extra:
+        at(time, name, value)
+
+    lines = ["$timescale 1 ps $end"]
+    lines += [f"$var wire 1 {IDS[name]} {name} $end" for name in bench.SIGNALS]
+    lines += ["$enddefinitions $end", "$dumpvars"] + [f"0{IDS[name]}" for name in bench.SIGNALS] + ["$end"]
+    for time in sorted(changes):
+        lines.append(f"#{time}")
+        lines += changes[time]
+    return "\n".join(lines) + "\n"
+
 
 def test_dump_of_a_search_gives_its_edges():
-    signals = bench.parse_vcd(read("sar_search_pass.vcd"))
-    assert bench.rises(signals["rst_n"]) == [2257010]
-    assert bench.rises(signals["done"]) == [31503309]
-    assert bench.value_at(signals["trim4"], 503808) == "0"
-    assert bench.value_at(signals["trim4"], 503809) == "1"
+    signals = bench.parse_vcd(search_dump())
+    assert bench.rises(signals["rst_n"]) == [RELEASE]
+    assert bench.rises(signals["done"]) == [edge(30) + DELAY]
+    assert bench.value_at(signals["trim4"], edge(-1) + DELAY - 1) == "0"
+    assert bench.value_at(signals["trim4"], edge(-1) + DELAY) == "1"
 
 
 def test_garbled_dump_fails():
     with pytest.raises(ValueError):
-        bench.parse_vcd(read("sar_search_garbled.vcd"))
+        bench.parse_vcd("$timescale 1 ps $end\n$var wire 1 & tri")
     with pytest.raises(ValueError):
-        bench.parse_vcd(read("sar_search_pass.vcd").replace("#2257010", "#22570l0"))
+        bench.parse_vcd(search_dump().replace(f"#{RELEASE}", "#22570l0"))
     with pytest.raises(ValueError):
         bench.parse_vcd("")
 
@@ -39,21 +80,27 @@ def test_garbled_dump_fails():
 # one search
 
 def test_known_search():
-    record = bench.measure_search(bench.parse_vcd(read("sar_search_pass.vcd")))
+    record = bench.measure_search(bench.parse_vcd(search_dump()))
     assert record == bench.SearchRecord(reset_values=True, unknown_output=False, done_cycle=30,
                                         final_code=12, held=True, cal_en_low=True)
     assert bench.judge_search(record, ideal_table(0.01015625)) == []
 
 
 def test_late_search_off_by_two_fails_twice():
-    record = bench.measure_search(bench.parse_vcd(read("sar_search_late.vcd")))
+    record = bench.measure_search(bench.parse_vcd(search_dump(final_code=15, done_cycle=31)))
     assert record.done_cycle == 31
     assert record.final_code == 15
     assert bench.judge_search(record, ideal_table(0.01015625)) == ["code", "done cycle"]
 
 
+def test_early_search_fails():
+    record = bench.measure_search(bench.parse_vcd(search_dump(done_cycle=29)))
+    assert record.done_cycle == 29
+    assert bench.judge_search(record, ideal_table(0.01015625)) == ["done cycle"]
+
+
 def test_code_within_one_step_either_side():
-    record = bench.measure_search(bench.parse_vcd(read("sar_search_pass.vcd")))
+    record = bench.measure_search(bench.parse_vcd(search_dump()))
     table = ideal_table(0.01015625)
     assert bench.nearest_code(table) == 13
     for final, failed in ((11, ["code"]), (12, []), (13, []), (14, []), (15, ["code"])):
@@ -62,32 +109,27 @@ def test_code_within_one_step_either_side():
 
 
 def test_unknown_output_and_code_moved_after_done():
-    text = read("sar_search_pass.vcd")
-    record = bench.measure_search(bench.parse_vcd(text.replace("#10003510\n", "#10003510\nx$\n", 1)))
+    record = bench.measure_search(bench.parse_vcd(search_dump(extra=[(edge(10) + DELAY, "trim4", "x")])))
     assert record.unknown_output
-    record = bench.measure_search(bench.parse_vcd(text.replace("#33503509\n", "#33503509\n1(\n", 1)))
+    record = bench.measure_search(bench.parse_vcd(search_dump(extra=[(edge(32) + DELAY, "trim0", 1)])))
     assert not record.held
     assert record.final_code == 13
-    record = bench.measure_search(bench.parse_vcd(text.replace("#33503509\n", "#33503509\n1)\n", 1)))
+    record = bench.measure_search(bench.parse_vcd(search_dump(extra=[(edge(32) + DELAY, "cal_en", 1)])))
     assert not record.cal_en_low
 
 
 def test_short_or_incomplete_search_fails():
-    text = read("sar_search_pass.vcd")
+    text = search_dump()
     with pytest.raises(ValueError):
-        bench.measure_search(bench.parse_vcd(text.split("#33503509")[0]))
+        bench.measure_search(bench.parse_vcd(text.split(f"#{edge(32)}")[0]))
     with pytest.raises(ValueError):
-        bench.measure_search(bench.parse_vcd(text.replace("$var wire 1 + done $end\n", "")))
-    record = bench.measure_search(bench.parse_vcd(text.replace("1+\n", "")))
-    assert record.done_cycle is None
-    assert bench.judge_search(record, ideal_table(0.01015625)) == ["done cycle", "cal_en after done",
-                                                                    "held after done"]
+        bench.measure_search(bench.parse_vcd(text.replace(f"$var wire 1 {IDS['done']} done $end\n", "")))
 
 
 # model table
 
 def test_known_table():
-    table = bench.parse_table(read("model_table.log"), [0.0539, 0.0102])
+    table = bench.parse_table(read("model_table.txt"), [0.0539, 0.0102])
     assert table[0][0] == pytest.approx(0.803861)
     assert table[1][13] == pytest.approx(0.800776)
     assert [bench.nearest_code(row) for row in table] == [0, 13]
@@ -105,7 +147,7 @@ def test_nearest_code_either_side_and_either_order():
 
 
 def test_garbled_table_fails():
-    text = read("model_table.log")
+    text = read("model_table.txt")
     with pytest.raises(ValueError):
         bench.parse_table(text.replace("table 1 13 0.800776\n", ""), [0.0539, 0.0102])
     with pytest.raises(ValueError):

@@ -42,19 +42,19 @@ def test_missing_table_fails(tmp_path):
 
 
 def test_echoes_are_read_by_point_and_name():
-    found = bench.read_echoes(CASES / "model_echoes.log", [("light", "c_gate_low"), ("heavy", "c_gate_low")])
+    found = bench.read_echoes(CASES / "model_echoes.txt", [("light", "c_gate_low"), ("heavy", "c_gate_low")])
     assert found[("light", "c_gate_low")] == pytest.approx(18.9e-12)
     assert found[("heavy", "c_gate_low")] == pytest.approx(19.0e-12)
 
 
 def test_an_empty_echo_fails():
     with pytest.raises(bench.BenchError, match="nothing echoed for all vg_heavy"):
-        bench.read_echoes(CASES / "model_echoes.log", [("all", "vg_heavy")])
+        bench.read_echoes(CASES / "model_echoes.txt", [("all", "vg_heavy")])
 
 
 def test_a_garbled_echo_fails():
     with pytest.raises(bench.BenchError, match="light g_gate_high"):
-        bench.read_echoes(CASES / "model_echoes.log", [("light", "g_gate_high")])
+        bench.read_echoes(CASES / "model_echoes.txt", [("light", "g_gate_high")])
 
 
 # fits
@@ -167,12 +167,12 @@ def test_droop_error_refuses_a_negative_droop():
 
 
 def test_droop_is_read_from_the_deck_output():
-    assert bench.droop_of(CASES / "model_step.log") == pytest.approx(0.1348443)
+    assert bench.droop_of(CASES / "model_step.txt") == pytest.approx(0.1348443)
 
 
 def test_a_log_without_droop_fails():
     with pytest.raises(bench.BenchError, match="no droop_v"):
-        bench.droop_of(CASES / "model_echoes.log")
+        bench.droop_of(CASES / "model_echoes.txt")
 
 
 def test_load_step_decks_differ_only_in_the_regulator(tmp_path):

@@ -10,7 +10,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 
 def test_measures_give_droop_and_overshoot():
-    found = records.read_measures(CASES / "model_record.log")
+    found = records.read_measures(CASES / "model_record.txt")
     assert found["droop_v"] == pytest.approx(0.8023467 - 0.7260316)
     assert found["overshoot_v"] == pytest.approx(0.8647987 - 0.8023467)
     assert found["vout_mean"] == pytest.approx(0.803)
@@ -18,17 +18,17 @@ def test_measures_give_droop_and_overshoot():
 
 def test_a_failed_measure_fails():
     with pytest.raises(records.RecordError, match="vout_min is 'failed'"):
-        records.read_measures(CASES / "model_record_garbled.log")
+        records.read_measures(CASES / "model_record_garbled.txt")
 
 
 def test_a_measure_printed_with_two_values_fails():
     with pytest.raises(records.RecordError, match="two values"):
-        records.read_measures(CASES / "model_record_twice.log")
+        records.read_measures(CASES / "model_record_twice.txt")
 
 
 def test_a_log_without_measures_fails():
     with pytest.raises(records.RecordError, match="no vout_end, vout_mean"):
-        records.read_measures(CASES / "model_step.log")
+        records.read_measures(CASES / "model_step.txt")
 
 
 def test_every_step_and_rate_is_recorded_once():
@@ -45,7 +45,7 @@ def test_every_step_and_rate_is_recorded_once():
 def test_a_failed_record_keeps_its_row():
     listing = records.records()
     name, parameters = listing[0]
-    figures = records.read_measures(CASES / "model_record.log")
+    figures = records.read_measures(CASES / "model_record.txt")
     rows = records.table_rows([(name, parameters, figures), (name, parameters, "ngspice failed")])
     assert rows[0][3] == "76.3" and rows[0][4] == "62.5"
     assert rows[1][3] == "failed: ngspice failed"
