@@ -11,6 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
+from startup_figures import BadRecord, read_record
+
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 LOAD_STEP = ROOT / "benches" / "load_step.sp"
@@ -29,30 +31,16 @@ class BenchError(Exception):
 
 
 def read_table(path, names):
-    """Columns of a wrdata file written with wr_vecnames and wr_singlescale, by name."""
+    """Columns of a wrdata file written with wr_vecnames and wr_singlescale, by name, as arrays."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"{path.name}: no such record")
-    lines = path.read_text().splitlines()
-    if len(lines) < 3:
-        raise BenchError(f"{path.name}: fewer than two rows")
-    header = lines[0].split()
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise BenchError(f"{path.name}: no column {', '.join(missing)}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(header):
-            raise BenchError(f"{path.name} line {number}: {len(fields)} fields, expected {len(header)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise BenchError(f"{path.name} line {number}: not a number") from None
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise BenchError(f"{path.name}: a value is not finite")
-    return {name: data[:, header.index(name)] for name in [header[0]] + list(names)}
+    try:
+        header = path.read_text().split("\n", 1)[0].split()
+        record = read_record(path, header[0].lower() if header else "", names)
+    except BadRecord as error:
+        raise BenchError(str(error)) from None
+    return {name: np.array(values) for name, values in record.items()}
 
 
 def read_echoes(log, wanted):

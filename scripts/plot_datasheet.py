@@ -6,6 +6,7 @@ import math
 import sys
 from pathlib import Path
 
+import startup_figures as figures
 from startup_figures import BadRecord, mean_between
 
 CORNER = "tt_1p20V_25C"
@@ -24,35 +25,8 @@ SETTLED_V = 0.3e-3
 
 
 def read_record(path, scale, names, least=10):
-    """Columns of a wrdata record, which must carry exactly the scale and the names, in that order."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise BadRecord(f"{path}: {error.strerror or error}") from None
-    rows = [line.split() for line in text.split("\n") if line.strip()]
-    expected = [scale, *names]
-    if not rows or [name.lower() for name in rows[0]] != expected:
-        found = " ".join(rows[0]) if rows else "nothing"
-        raise BadRecord(f"{path}: columns are {found}, not {' '.join(expected)}")
-    if len(rows) - 1 < least:
-        raise BadRecord(f"{path}: {len(rows) - 1} rows, fewer than {least}")
-
-    columns = [[] for _ in expected]
-    for number, row in enumerate(rows[1:], 2):
-        if len(row) != len(expected):
-            raise BadRecord(f"{path}:{number}: {len(row)} values under {len(expected)} names")
-        try:
-            values = [float(word) for word in row]
-        except ValueError:
-            raise BadRecord(f"{path}:{number}: not a number in {' '.join(row)}") from None
-        if not all(map(math.isfinite, values)):
-            raise BadRecord(f"{path}:{number}: value not finite")
-        for column, value in zip(columns, values):
-            column.append(value)
-
-    if any(later <= earlier for earlier, later in zip(columns[0], columns[0][1:])):
-        raise BadRecord(f"{path}: {scale} is not rising")
-    return dict(zip(expected, columns))
+    record = figures.read_record(path, scale, names, least)
+    return {name: record[name] for name in (scale, *names)}
 
 
 def interpolate(scale, values, point):

@@ -16,27 +16,36 @@ class BadRecord(Exception):
     pass
 
 
-def read_record(path):
-    lines = Path(path).read_text().split("\n")
-    rows = [line.split() for line in lines if line.strip()]
-    if len(rows) < 3:
-        raise BadRecord(f"{path}: no waveform")
-    names = [name.lower() for name in rows[0]]
-    columns = {name: [] for name in names}
+def read_record(path, scale="time", names=(), least=2):
+    """Columns of an ngspice wrdata record by lower-case name. The scale must come first and rise, every
+    named column must be there, and every row must hold a finite number under each name."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BadRecord(f"{path}: {error.strerror or error}") from None
+    rows = [line.split() for line in text.split("\n") if line.strip()]
+    header = [name.lower() for name in rows[0]] if rows else []
+    missing = [name for name in (scale, *names) if name not in header]
+    if missing or header[0] != scale:
+        raise BadRecord(f"{path}: columns are {' '.join(header) or 'nothing'}, without {scale} first and "
+                        f"{' '.join(names)}")
+    if len(rows) - 1 < least:
+        raise BadRecord(f"{path}: {len(rows) - 1} rows, fewer than {least}")
+
+    columns = {name: [] for name in header}
     for number, row in enumerate(rows[1:], 2):
-        if len(row) != len(names):
-            raise BadRecord(f"{path}:{number}: {len(row)} values under {len(names)} names")
+        if len(row) != len(header):
+            raise BadRecord(f"{path}:{number}: {len(row)} values under {len(header)} names")
         try:
             values = [float(word) for word in row]
         except ValueError:
             raise BadRecord(f"{path}:{number}: not a number in {' '.join(row)}") from None
         if not all(map(math.isfinite, values)):
             raise BadRecord(f"{path}:{number}: value not finite")
-        for name, value in zip(names, values):
+        for name, value in zip(header, values):
             columns[name].append(value)
-    time = columns.get("time")
-    if time is None or any(later <= earlier for earlier, later in zip(time, time[1:])):
-        raise BadRecord(f"{path}: time is missing or not rising")
+    if any(later <= earlier for earlier, later in zip(columns[scale], columns[scale][1:])):
+        raise BadRecord(f"{path}: {scale} is not rising")
     return columns
 
 

@@ -27,7 +27,7 @@ def test_table_reads_named_columns():
 
 
 def test_table_without_a_column_fails():
-    with pytest.raises(bench.BenchError, match="no column vboost"):
+    with pytest.raises(bench.BenchError, match="without .*vboost"):
         bench.read_table(CASES / "model_chain.dat", ["ipass", "vboost"])
 
 
