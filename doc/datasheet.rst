@@ -188,9 +188,9 @@ The transistor figures below come from ``signoff run signoff/hutch_vreg.toml`` o
      - 15% at most
      - 3.0%
      - 3.5%
-     - 5.0%
-     - 4.8%
-     - 10.0 points
+     - 5.3%
+     - 5.1%
+     - 9.7 points
      - model and extracted core, model
    * - logic_bench, failures
      - 0 at most
@@ -234,10 +234,10 @@ model/regulator.va is compiled by OpenVAF (``make model``) and loaded in every n
 
 - Pass device: i_pass = i_spec f² / (1 + theta f) (1 + vsd / v_early), with f = ln(1 + exp((vsg - v_threshold) / (2 n_pass Ut))). Its gate has c_gs to vin and c_gd to vout, and the Miller branch is c_c in series with r_c from the gate to vout.
 - Adaptive tail: the replica current is the pass channel current over n_replica, without the Early factor, because the replica's drain does not follow vout. It is capped as i_cap tanh(i / i_cap) and flows into the sense diode, whose node has c_boost and the diode law i_diode f², with f as above in v_diode and n_diode. The tail is i_base + k_boost times the diode current.
-- OTA: the pair steers the tail as tanh(vd / (2 n_ota Ut)), where vd is fb - vref less the OTA's systematic offset and less (v_gate - v_balance) / gain for its finite gain. Each side reaches the pass gate through its own mirrors with the time constant tau (i_mirror / i)^exponent, where i is the current that the side carries, so a side that starts near zero current is slow to turn on. The lag is written as the charge of that time constant, which keeps the equation explicit. The mirrors lose their drive within about 0.1 V of either rail, and the output node has c_out.
+- OTA: the pair steers the tail as tanh(vd / (2 n_ota Ut)), where vd is fb - vref less the OTA's systematic offset and less (v_gate - v_balance) / gain for its finite gain. Each side reaches the pass gate through its own mirrors with the time constant tau (i_mirror / i)^exponent, where i is the current that the side carries, so a side that starts near zero current is slow to turn on. The lag is written as the charge of that time constant, which keeps the equation explicit. The mirrors lose their drive near either rail as tanh of the distance from vin over v_room_source and from vss over v_room_sink, and the output node has c_out.
 - Dividers: fb = (ratio_zero + ratio_step code) vout, the feedback string draws vout / r_divider, and the calibration tap is cal_ratio vout behind r_tap. An offset parameter adds a loop offset for the trim benches.
 
-The model bench (``signoff sim signoff/hutch_vreg.toml model --corner NAME``, scripts/model_bench.py with the decks in benches/model) sets every parameter from block simulations at the corner it is given, through the same header and netlists as the other benches. The pass device is swept at vout 0.8 V and 0.65 V and its admittances are read at 0.1 and 5 mA. The pass device, bias core and OTA are then swept together for the replica ratio, the cap and the boost. The OTA's tanh, gain and output capacitance come from a DC sweep and an AC run, and its mirror time constants from steps of fb to either side at the base tail and with the 5 mA boost. The dividers are read at codes 0 and 31. The bench then runs benches/load_step.sp twice, once on the transistors and once with the model in place of the regulator, and prints the two droops and their difference.
+The model bench (``signoff sim signoff/hutch_vreg.toml model --corner NAME``, scripts/model_bench.py with the decks in benches/model) sets every parameter from block simulations at the corner it is given, through the same header and netlists as the other benches. The pass device is swept at vout 0.8 V and 0.65 V and its admittances are read at 0.1 and 5 mA. The pass device, bias core and OTA are then swept together for the replica ratio, the cap and the boost. The OTA's tanh, gain, output room and output capacitance come from DC sweeps and an AC run, and its mirror time constants from steps of fb to either side at the base tail and with the 5 mA boost. The dividers are read at codes 0 and 31. The bench then runs benches/load_step.sp twice, once on the transistors and once with the model in place of the regulator, and prints the two droops and their difference.
 
 .. list-table:: Model parameters from the model bench, 2026-12-21, extracted core
    :header-rows: 1
@@ -297,6 +297,11 @@ The model bench (``signoff sim signoff/hutch_vreg.toml model --corner NAME``, sc
      - 94.3 ns, 0.65
      - 49.6 ns, 0.57
      - 55.7 ns, 0.58
+   * - Output room to vin and to vss
+     - 39 mV, 51 mV
+     - 33 mV, 44 mV
+     - 51 mV, 68 mV
+     - 51 mV, 66 mV
    * - ratio_step, r_divider
      - -0.003907, 320 kOhm
      - -0.003907, 349 kOhm
@@ -327,19 +332,19 @@ i_base and k_boost are the intercept and slope of a straight line through the ta
      - 0.1562 V
      - 0.1571 V
    * - ff_1p32V_85C
-     - 0.1516 V
+     - 0.1511 V
      - 0.1597 V
-     - 5.0%
-     - 0.2056 V
+     - 5.3%
+     - 0.2053 V
      - 0.2066 V
    * - ff_wcs_1p32V_85C
-     - 0.1503 V
+     - 0.1498 V
      - 0.1579 V
-     - 4.8%
-     - 0.2065 V
+     - 5.1%
+     - 0.2062 V
      - 0.2077 V
 
-The model's droop lies 3 to 5% below the transistors', inside the 8% that was budgeted and the specification's 15%. The boost-mirror fault (the boost tail at a tenth of its width, tests/faults/boost_mirror.patch) was applied to a copy of the project, rebuilt with ``make extracted``, and the model bench was run at each corner. The model takes its tail from the faulted block, so its droop moves with the transistors' and the two still agree within 1%.
+The model's droop lies 3.0 to 5.3% below the transistors', inside the 8% that was budgeted and the specification's 15%. The boost-mirror fault (the boost tail at a tenth of its width, tests/faults/boost_mirror.patch) was applied to a copy of the project, rebuilt with ``make extracted``, and the model bench was run at each corner. The model takes its tail from the faulted block, so its droop moves with the transistors' and the two still agree within 1%.
 
 .. figure:: load_step_model_tt.png
 
@@ -357,7 +362,7 @@ The 5 mA step with a 10 ns edge gives 169 mV of droop, the largest of the record
 Calibration over the trim range
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make model-records`` then runs the logic bench's searches (scripts/logic_bench.py) around the model with the parameters that the model bench set at tt_1p20V_25C. The model's loop offset is swept over 68 values from +53.9 to -50.8 mV in half-code steps, so that every code from 0 to 31 is the code nearest to 0.8 V for two of them. Every search ended on the nearest code or one code below it (37 on the nearest, 31 one below, always where the offset puts 0.8 V about halfway between two codes), done rose at cycle 30, cal_en was low after done, and the code held for the three cycles after done that the bench watches. The output after the search lay between 798.1 and 806.1 mV, the upper end coming from the offsets above the range of code 0. No search failed (run of 2026-12-21, model).
+``make model-records`` then runs the logic bench's searches (scripts/logic_bench.py) around the model with the parameters that the model bench set at tt_1p20V_25C. The model's loop offset is swept over 68 values from +53.9 to -50.8 mV in half-code steps, so that every code from 0 to 31 is the code nearest to 0.8 V for two of them. Every search ended on the nearest code or one code below it (37 on the nearest, 31 one below, always where the offset puts 0.8 V about halfway between two codes), done rose at cycle 30, cal_en was low after done, and the code held for the three cycles after done that the bench watches. The output after the search lay between 798.0 and 806.0 mV, the upper end coming from the offsets above the range of code 0. No search failed (run of 2026-12-21, model).
 
 Trim logic
 ----------

@@ -173,7 +173,7 @@ Model
      - Fix
    * - The model's droop was 12.5% under the transistors' at tt (0.118 against 0.135 V), with one lag on the OTA's output whose time constant followed the tail.
      - The boosted tail sped the model's lag up at once, while in the transistors each mirror must first charge its own gates, and the sink side starts near zero current.
-     - Each side of the pair has its own lag, whose time constant follows the current that the side carries. The constants come from steps of fb at the base tail and with the 5 mA boost. The error fell to 3.0% at tt and at most 5.0% at the four corners.
+     - Each side of the pair has its own lag, whose time constant follows the current that the side carries. The constants come from steps of fb at the base tail and with the 5 mA boost. The error fell to 3.0% at tt and at most 5.3% at the four corners.
    * - The state-dependent time constant, written as tau times ddt, stopped the load step with a too small timestep.
      - OpenVAF makes an implicit equation of a time constant that depends on the state it multiplies.
      - The lag is written as ddt of the integral of the time constant over the current, a charge, which is explicit.

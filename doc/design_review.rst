@@ -31,7 +31,7 @@ The plan was reviewed before design work began. Each case below was worked by ha
      - A model with a linear transconductance and no gate capacitance gives a droop 13 to 20% below the transistors.
      - serious
      - The model carries the OTA current limit (tanh), the pass array gate capacitance, the boost cap and the replica delay. The delay proved to sit in the OTA's mirrors more than in the replica, and each side of the pair has its own lag.
-     - model bench, row model_droop at every corner: 3.0 to 5.0% against the extracted core (model bench runs of 2026-12-21)
+     - model bench, row model_droop at every corner: 3.0 to 5.3% against the extracted core (model bench runs of 2026-12-21)
    * - R5
      - The boost cap acted on the tail, so a gate at ground during start-up drew 0.6 to 1.25 mA through the replica.
      - minor

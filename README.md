@@ -44,7 +44,7 @@ Every figure below comes from `signoff run signoff/hutch_vreg.toml` on 2026-12-2
 | calibration_cycles | 40 at most | 30 to 31 | 31 | startup, samples | extracted core |
 | startup_peak | 0.88 V at most | 0.806 to 0.829 V | 0.829 V (tt) | startup, samples | extracted core |
 | startup_peak_crossed (own row) | 0.88 V at most | | 0.817 V (ff_wcs) | startup, samples | extracted core |
-| model_droop | 15% at most | 3.0% | 5.0% (ff) | model | model against extracted core |
+| model_droop | 15% at most | 3.0% | 5.3% (ff) | model | model against extracted core |
 | psrr_1m (stretch) | 20 dB at least | 14.3 dB | 12.2 dB (ss), unmet | psrr | extracted core |
 | bias_startup | 0.5 uA at least | 1.04 uA | 0.69 uA (ss) | bias_start | extracted core |
 | logic_bench | 0 failures | 0 | (no corner) | logic | logic in Icarus, with the model through d_cosim |
@@ -60,7 +60,7 @@ The drawn blocks have their own configurations of kind analog, which check DRC, 
 | signoff/adaptive_bias.toml | core_current after a 10 us ramp | 0.5 to 3 uA | 1.04 / 0.69 / 1.60 uA | 70.3 x 44.7 um |
 | signoff/pass_device.toml | replica_ratio at 5 mA | 60 to 160 | 88.5 / 82.7 / 93.0 | 112.0 x 115.5 um |
 
-The regulator's run ended in `SIGNOFF OPEN`. Two items stand in `signoff/pending`: the unmet stretch row psrr_1m, and the planted fault startup_branch, which no row catches because the bias core starts from its own wiring capacitance on the extracted layout. The faults boost_mirror (caught by droop), core_ratio (caught by bias_startup), replica_via (caught by LVS of the pass device) and sar_keep (caught by the logic bench) are caught. The model's droop lies 3.0 to 5.0% under the transistors' at the four corners, and with the boost-mirror fault it moves with them (0.178 against 0.179 V at tt). CI_TIME
+The regulator's run ended in `SIGNOFF OPEN`. Two items stand in `signoff/pending`: the unmet stretch row psrr_1m, and the planted fault startup_branch, which no row catches because the bias core starts from its own wiring capacitance on the extracted layout. The faults boost_mirror (caught by droop), core_ratio (caught by bias_startup), replica_via (caught by LVS of the pass device) and sar_keep (caught by the logic bench) are caught. The model's droop lies 3.0 to 5.3% under the transistors' at the four corners, and with the boost-mirror fault it moves with them (0.178 against 0.179 V at tt). CI_TIME
 
 ## Set-up and use
 
