@@ -156,7 +156,7 @@ Drawn core
      - ``make extracted`` merges identical parallel fingers of Magic's netlist into one instance with m (scripts/merge_fingers.py) and keeps every extracted capacitor. The kit scales mismatch by the total area m x w x l, so the merged instance keeps the statistics of the fingers to first order. The figures agreed with the unmerged netlist to 5 digits at tt and the run takes 2.4 CPU minutes again. signoff checks the merged netlist against the schematic through the ``extracted`` key.
    * - The start-up branch left unconnected (a planted fault) is not caught by bias_startup.
      - On the extracted core the bias core starts from its wiring capacitance during the 10 us ramp at every corner (0.69 to 1.58 uA), while the schematic stays at zero current at ss.
-     - The fault stays listed as a miss, and a ratio slip in the same block (three of the four ratio units left as dummies, caught at every corner) is planted beside it.
+     - The fault stays listed as a miss, and a ratio slip in the same block (three of the four ratio units left as dummies, caught at every corner) is planted beside it. The bias_restart bench then holds the core at zero current with the supply up and releases it. The faulted core stays off there at ss, so the same patch is planted again against that row and is caught.
    * - A CI run failed the builds of two planted faults with a missing via_stack_code_pre.py in /tmp.
      - The kit's PCell library writes each preprocessed module to the temporary folder under a fixed name and deletes it after loading. signoff built two faults at once, and one KLayout run deleted the file that the other was reading.
      - Each KLayout run of scripts/draw_core.py gets its own temporary folder (TMPDIR). Three layout runs started together then all passed.

@@ -47,6 +47,7 @@ Every figure below comes from `signoff run signoff/hutch_vreg.toml` on 2026-12-2
 | model_droop | 15% at most | 3.0% | 5.3% (ff) | model | model against extracted core |
 | psrr_1m (stretch) | 20 dB at least | 14.3 dB | 12.2 dB (ss), unmet | psrr | extracted core |
 | bias_startup | 0.5 uA at least | 1.04 uA | 0.69 uA (ss) | bias_start | extracted core |
+| bias_restart (own row) | 0.5 uA at least | 1.04 uA | 0.69 uA (ss) | bias_restart | extracted core |
 | logic_bench | 0 failures | 0 | (no corner) | logic | logic in Icarus, with the model through d_cosim |
 | logic_setup_slack | 0 ns at least | 798.655 ns | (worst of slow and fast) | flow | routed logic |
 | logic_hold_slack | 0 ns at least | 0.178 ns | (worst of slow and fast) | flow | routed logic |
@@ -60,7 +61,7 @@ The drawn blocks have their own configurations of kind analog, which check DRC, 
 | signoff/adaptive_bias.toml | core_current after a 10 us ramp | 0.5 to 3 uA | 1.04 / 0.69 / 1.60 uA | 70.3 x 44.7 um |
 | signoff/pass_device.toml | replica_ratio at 5 mA | 60 to 160 | 88.5 / 82.7 / 93.0 | 112.0 x 115.5 um |
 
-The regulator's run ended in `SIGNOFF OPEN`. Two items stand in `signoff/pending`: the unmet stretch row psrr_1m, and the planted fault startup_branch, which no row catches because the bias core starts from its own wiring capacitance on the extracted layout. The faults boost_mirror (caught by droop), core_ratio (caught by bias_startup), replica_via (caught by LVS of the pass device) and sar_keep (caught by the logic bench) are caught. The model's droop lies 3.0 to 5.3% under the transistors' at the four corners, and with the boost-mirror fault it moves with them (0.178 against 0.179 V at tt). `.ci/run` on a clean clone took 22.9 minutes on 8 cores, 19.5 of them in the regulator's benches and 1.3 in its planted faults. One startup run takes 2.4 to 2.6 CPU minutes on the extracted core, and the model bench about one minute at each corner.
+The regulator's run ended in `SIGNOFF OPEN`. Two items stand in `signoff/pending`: the unmet stretch row psrr_1m, and the planted fault startup_branch, which bias_startup does not catch because the bias core starts from its own wiring capacitance during the supply ramp on the extracted layout. The same patch, planted again against the row bias_restart (the core released from zero current with the supply up), is caught at ss. The faults boost_mirror (caught by droop), core_ratio (caught by bias_startup), replica_via (caught by LVS of the pass device) and sar_keep (caught by the logic bench) are caught. The model's droop lies 3.0 to 5.3% under the transistors' at the four corners, and with the boost-mirror fault it moves with them (0.178 against 0.179 V at tt). `.ci/run` on a clean clone took 22.9 minutes on 8 cores, 19.5 of them in the regulator's benches and 1.3 in its planted faults. One startup run takes 2.4 to 2.6 CPU minutes on the extracted core, and the model bench about one minute at each corner.
 
 ## Set-up and use
 
@@ -85,7 +86,7 @@ The project needs the tools of the machine image: ngspice 45 with the IHP SG13G2
 | `rtl/sar_trim.sv` | the start-up trim state machine |
 | `model/regulator.va` | the regulator's Verilog-A model, compiled by OpenVAF |
 | `flow/` | the OpenROAD flow script of the trim logic, its configuration, constraints and notes |
-| `benches/` | ngspice decks: startup, load_step, loop_gain, psrr, bias_start and comparator_noise for the regulator, ota_gain, bias_core and pass_ratio for the drawn blocks alone, with `fixtures.spice` (the 500 pF load and the idle trim code), `logic_io.spice`, which runs the state machine through d_cosim and Icarus behind kit standard cells, `sar_trim_reset.sv`, the Icarus reset test, `model/`, the model bench's characterisation decks and the long records' deck, `trim_sweep.sp`, and `crossings.toml` and `curves.toml`, the configurations run by `make crossings` and `make curves` |
+| `benches/` | ngspice decks: startup, load_step, loop_gain, psrr, bias_start, bias_restart and comparator_noise for the regulator, ota_gain, bias_core and pass_ratio for the drawn blocks alone, with `fixtures.spice` (the 500 pF load and the idle trim code), `logic_io.spice`, which runs the state machine through d_cosim and Icarus behind kit standard cells, `sar_trim_reset.sv`, the Icarus reset test, `model/`, the model bench's characterisation decks and the long records' deck, `trim_sweep.sp`, and `crossings.toml` and `curves.toml`, the configurations run by `make crossings` and `make curves` |
 | `scripts/` | `draw_core.py`, the layout script of the three drawn blocks, `merge_fingers.py`, which folds the parallel fingers of an extracted netlist into one instance, the divider netlist generator (`ip/feedback_divider.spice` and `ip/cal_divider.spice` are its output, checked by `make check`), the startup bench's waveform figures, the model bench, the long records, the logic bench, the flow's figures and the datasheet plots |
 | `tests/` | tests of the project's own measurement and netlist code, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the locked limits, the regulator's configuration, one configuration of kind analog for each drawn block, and the list of open items |
