@@ -22,7 +22,6 @@ BOLTZMANN_OVER_CHARGE = 8.617333e-5
 VREF = 0.75
 VOUT_HELD = 0.8
 VOUT_LOW = 0.65
-LIGHT_LOAD = 100e-6
 HEAVY_LOAD = 5e-3
 
 
@@ -250,14 +249,14 @@ def keep_record(folder, name):
 
 
 def droop_of(log):
-    values = {}
     for line in Path(log).read_text().splitlines():
-        match = re.match(r"\s*(droop_v|overshoot_v)\s*=\s*(\S+)", line)
+        match = re.match(r"\s*droop_v\s*=\s*(\S+)", line)
         if match:
-            values[match.group(1)] = float(match.group(2))
-    if "droop_v" not in values:
-        raise BenchError(f"{Path(log).name}: no droop_v printed")
-    return values["droop_v"]
+            try:
+                return float(match.group(1))
+            except ValueError:
+                raise BenchError(f"{Path(log).name}: droop_v is {match.group(1)!r}") from None
+    raise BenchError(f"{Path(log).name}: no droop_v printed")
 
 
 def characterise(folder, vdd, temp):
@@ -268,7 +267,7 @@ def characterise(folder, vdd, temp):
     log = run_deck(DECKS / "pass.sp", folder)
     echoes = read_echoes(log, [(point, name) for point in ("light", "heavy")
                                for name in ("c_gate_low", "c_gate_high", "g_gate_high", "c_gate_drain")]
-                         + [("all", "vg_light"), ("all", "vg_heavy")])
+                         + [("all", "vg_light")])
     high = read_table(folder / "pass_dc.dat", ["ipass"])
     low = read_table(folder / "pass_dc_low.dat", ["ipass"])
     fitted = fit_pass(high["v-sweep"], high["ipass"], low["ipass"], vdd, ut)
@@ -292,7 +291,6 @@ def characterise(folder, vdd, temp):
     card["c_boost"] = read_echoes(log, [("light", "c_boost")])[("light", "c_boost")]
 
     # ota
-    (folder / "params.spice").write_text(f".param vg_light={vg_light}\n")
     log = run_deck(DECKS / "ota.sp", folder)
     echoes = read_echoes(log, [("all", "fb_balance"), ("all", "g_out"), ("all", "c_out")])
     ota = read_table(folder / "ota_dc.dat", ["iout"])
@@ -330,7 +328,7 @@ def characterise(folder, vdd, temp):
     card["r_divider"] = VOUT_HELD / echoes[("zero", "current")]
     card["cal_ratio"] = echoes[("all", "cal_ratio")]
     card["r_tap"] = echoes[("all", "r_tap")]
-    return card, fitted
+    return card
 
 
 def write_card(card, path):
@@ -352,7 +350,7 @@ def main():
                 raise BenchError(f"{source} is missing")
             if source.resolve() != (folder / name).resolve():
                 shutil.copyfile(source, folder / name)
-        card, _ = characterise(folder, vdd, temp)
+        card = characterise(folder, vdd, temp)
         write_card(card, folder / "card.spice")
         circuit, model = load_step_decks(folder)
         droop_model = droop_of(run_deck(model, folder))

@@ -4,10 +4,11 @@
 import argparse
 import re
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+from model_bench import BenchError, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "model" / "record_step.sp"
@@ -73,11 +74,10 @@ def run_record(name, parameters, source, folder):
     (folder / "record.spice").write_text(
         ".param " + " ".join(f"{key}={value:.9g}" for key, value in parameters.items()) + "\n")
     shutil.copyfile(DECK, folder / "record_step.sp")
-    done = subprocess.run(["ngspice", "-b", "record_step.sp"], cwd=folder, capture_output=True, text=True)
-    log = folder / "record_step.log"
-    log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"^\s*Error\b|aborted", log.read_text(), re.MULTILINE):
-        raise RecordError(f"{name}: ngspice failed, see {log}")
+    try:
+        log = run_deck(folder / "record_step.sp", folder)
+    except BenchError as error:
+        raise RecordError(f"{name}: {error}, see {folder / 'record_step.log'}") from None
     return read_measures(log)
 
 

@@ -204,3 +204,10 @@ def test_an_output_without_current_fails():
     voltage = np.arange(0, 1.2001, 0.002)
     with pytest.raises(bench.BenchError, match="no current"):
         bench.output_room(voltage, np.zeros_like(voltage), 1.2)
+
+
+def test_a_garbled_droop_fails(tmp_path):
+    log = tmp_path / "step.log"
+    log.write_text("droop_v = 1.3484O30000e-01\n")
+    with pytest.raises(bench.BenchError, match="droop_v is"):
+        bench.droop_of(log)

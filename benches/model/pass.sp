@@ -53,6 +53,5 @@ echo "heavy g_gate_high $&g_gate_high"
 echo "heavy c_gate_drain $&c_gate_drain"
 
 echo "all vg_light $light"
-echo "all vg_heavy $heavy"
 .endc
 .end
