@@ -61,7 +61,7 @@ The drawn blocks have their own configurations of kind analog, which check DRC, 
 | signoff/adaptive_bias.toml | core_current after a 10 us ramp | 0.5 to 3 uA | 1.04 / 0.69 / 1.60 uA | 70.3 x 44.7 um |
 | signoff/pass_device.toml | replica_ratio at 5 mA | 60 to 160 | 88.5 / 82.7 / 93.0 | 112.0 x 115.5 um |
 
-The regulator's run ended in `SIGNOFF OPEN`. Two items stand in `signoff/pending`: the unmet stretch row psrr_1m, and the planted fault startup_branch, which bias_startup does not catch because the bias core starts from its own wiring capacitance during the supply ramp on the extracted layout. The same patch, planted again against the row bias_restart (the core released from zero current with the supply up), is caught at ss. The faults boost_mirror (caught by droop), core_ratio (caught by bias_startup), replica_via (caught by LVS of the pass device) and sar_keep (caught by the logic bench) are caught. The model's droop lies 3.0 to 5.3% under the transistors' at the four corners, and with the boost-mirror fault it moves with them (0.178 against 0.179 V at tt). `.ci/run` on a clean clone took 23.9 minutes on 8 cores, 19.9 of them in the regulator's benches and 1.8 in its planted faults. One startup run takes 2.4 to 2.6 CPU minutes on the extracted core, and the model bench about one minute at each corner.
+The regulator's run ended in `SIGNOFF OPEN`. Two items stand in `signoff/pending`: the unmet stretch row psrr_1m, and the planted fault startup_branch, which bias_startup does not catch because the bias core starts from its own wiring capacitance during the supply ramp on the extracted layout. The same patch, planted again against the row bias_restart (the core released from zero current with the supply up), is caught at ss. The faults boost_mirror (caught by droop), core_ratio (caught by bias_startup), replica_via (caught by LVS of the pass device) and sar_keep (caught by the logic bench) are caught. The model's droop lies 3.0 to 5.3% under the transistors' at the four corners, and with the boost-mirror fault it moves with them (0.178 against 0.179 V at tt). `.ci/run` on a clean clone took 25.1 minutes on 8 cores, 21.2 of them in the regulator's benches and 1.8 in its planted faults. One startup run takes 2.4 to 2.6 CPU minutes on the extracted core, and the model bench about one minute at each corner.
 
 ## Set-up and use
 
