@@ -3,6 +3,7 @@ hutch-vreg bias core start-up on a 10 us supply ramp
 .include ../ip/adaptive_bias.spice
 .include ../ip/pass_device.spice
 .include ../ip/feedback_divider.spice
+.include ../ip/supply_monitor.spice
 .include fixtures.spice
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -24,9 +25,9 @@ cw_sense sense 0 20f
 cw_nbias nbias 0 30f
 cw_nboost nboost 0 20f
 
-* pass gate clamp released when reset ends, as in the whole circuit
-vreset reset 0 pwl(0 0 10.25u 0 10.26u {vdd})
-ren reset en 1k
+* pass gate clamp released by the supply monitor, as in the whole circuit
+xmonitor vin 0 vref nbias nboost en supply_monitor
+cw_en en 0 10f
 
 * feedback at code 16 and the output load
 vhigh high 0 pwl(0 0 10u {vdd})

@@ -12,9 +12,8 @@ xplate8 vout vss cap_cmim w=182.6u l=182.6u
 xplate9 vout vss cap_cmim w=182.6u l=182.6u
 .ends
 
-* enabled, trim code 16 and calibration idle, through 1 kOhm
-.subckt code16 high vss en trim0 trim1 trim2 trim3 trim4 cal_en cal_clk
-ren high en 1k
+* trim code 16 and calibration idle, through 1 kOhm
+.subckt code16 high vss trim0 trim1 trim2 trim3 trim4 cal_en cal_clk
 rtrim4 high trim4 1k
 rtrim3 vss trim3 1k
 rtrim2 vss trim2 1k

@@ -13,11 +13,11 @@ vsupply vin 0 {vdd}
 vreference reference 0 0.75
 rreference reference vref 10k
 
-* enabled, trim code 16, calibration idle
+* trim code 16, calibration idle
 vhigh high 0 {vdd}
-xidle high 0 en trim0 trim1 trim2 trim3 trim4 cal_en cal_clk code16
+xidle high 0 trim0 trim1 trim2 trim3 trim4 cal_en cal_clk code16
 
-xregulator vin 0 vout vref en trim0 trim1 trim2 trim3 trim4 cal_en cal_clk cal_out fb_divider fb_ota regulator_loop
+xregulator vin 0 vout vref trim0 trim1 trim2 trim3 trim4 cal_en cal_clk cal_out fb_divider fb_ota regulator_loop
 
 * probe: series voltage and shunt current on the ota side
 vprobe fb_ota fb_divider dc 0 ac 1

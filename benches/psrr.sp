@@ -13,11 +13,11 @@ vsupply vin 0 dc {vdd} ac 1
 vreference reference 0 0.75
 rreference reference vref 10k
 
-* enabled, trim code 16, calibration idle
+* trim code 16, calibration idle
 vhigh high 0 {vdd}
-xidle high 0 en trim0 trim1 trim2 trim3 trim4 cal_en cal_clk code16
+xidle high 0 trim0 trim1 trim2 trim3 trim4 cal_en cal_clk code16
 
-xregulator vin 0 vout vref en trim0 trim1 trim2 trim3 trim4 cal_en cal_clk cal_out regulator
+xregulator vin 0 vout vref trim0 trim1 trim2 trim3 trim4 cal_en cal_clk cal_out regulator
 
 * load, 500 pF in ten plates
 xload vout 0 output_load

@@ -21,7 +21,7 @@ vreset rst_source 0 pwl(0 0 10.25u 0 10.26u {vdd})
 rreset rst_source rst_n 1k
 
 xlogic vin 0 clk rst_n cal_out trim0 trim1 trim2 trim3 trim4 cal_en cal_clk done sar_io
-xdut vin 0 vout vref rst_n trim0 trim1 trim2 trim3 trim4 cal_en cal_clk cal_out regulator
+xdut vin 0 vout vref trim0 trim1 trim2 trim3 trim4 cal_en cal_clk cal_out regulator
 
 * 500 pF load and 0.1 mA that falls away below 50 mV
 xload vout 0 output_load
@@ -37,11 +37,11 @@ bload load 0 i={iload}*tanh(max(v(load), 0)/0.05)
 
 .control
 set num_threads=1
-save v(vout) v(vin) v(rst_n) v(clk) v(cal_clk) i(vsupply) i(vload_sense)
+save v(vout) v(vin) v(rst_n) v(clk) v(cal_clk) v(done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vsupply) i(vload_sense)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat v(vout) v(vin) v(rst_n) v(clk) v(cal_clk)
+wrdata startup.dat v(vout) v(vin) v(rst_n) v(clk) v(cal_clk) v(done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 * quit here, because batch mode would run the analysis a second time and the
 * co-simulated logic cannot be run twice
 quit

@@ -13,9 +13,8 @@ vsupply vin 0 {vdd}
 vreference reference 0 0.75
 rreference reference vref 10k
 
-* enabled, calibration idle
+* calibration idle
 vhigh high 0 {vdd}
-ren high en 1k
 rcal_en 0 cal_en 1k
 rcal_clk 0 cal_clk 1k
 
@@ -38,7 +37,7 @@ xtrim2_out trim2 trim2_in vin 0 sg13g2_buf_2
 xtrim3_out trim3 trim3_in vin 0 sg13g2_buf_2
 xtrim4_out trim4 trim4_in vin 0 sg13g2_buf_2
 
-xregulator vin 0 vout vref en trim0 trim1 trim2 trim3 trim4 cal_en cal_clk cal_out regulator
+xregulator vin 0 vout vref trim0 trim1 trim2 trim3 trim4 cal_en cal_clk cal_out regulator
 
 * load, 500 pF in ten plates
 xload vout 0 output_load

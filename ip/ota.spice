@@ -21,12 +21,12 @@ xsink outs n3 vss vss sg13_lv_nmos w=24u l=6u ng=2
 * drain just above its saturation voltage when fast and hot at 1.08 V
 xcascbias casc casc vss vss sg13_lv_nmos w=1.5u l=6u
 
-* pass gate clamped while en is low
-* the loop has no headroom below about 0.9 V of supply, so during reset the gate is held one
-* diode drop below vin by 16 pass fingers, which limits the pass current to a few times the
-* sink current and leaves the gate close to its working point when reset ends
+* pass gate clamp until the supply is ready (en low)
+* the loop has no headroom below about 0.9 V of supply, so until then the gate is held
+* one diode drop below vin by two pass fingers. The pass current is then about 60 times
+* the sink current, above the load, so vout rises with the ramp and does not fall back
 xhold out en hold vin sg13_lv_pmos w=8u l=0.13u
-xclamp hold hold vin vin sg13_lv_pmos w=128u l=0.13u ng=16
+xclamp hold hold vin vin sg13_lv_pmos w=16u l=0.13u ng=2
 
 * base tail
 xtail tail nbias vss vss sg13_lv_nmos w=1u l=2u

@@ -123,7 +123,7 @@ def render(gds, png, width=640):
 
 BOOST_UNITS = 60
 
-CLAMP_FINGERS = 16
+CLAMP_FINGERS = 2
 
 OTA_TRACK_PITCH = 0.7
 COLUMN_PITCH = 0.7

@@ -8,7 +8,7 @@ vsupply vin 0 {vdd}
 vreference reference 0 0.75
 rreference reference vref 10k
 vhigh high 0 {vdd}
-xidle high 0 en trim0 trim1 trim2 trim3 trim4 cal_en cal_clk code16
+xidle high 0 trim0 trim1 trim2 trim3 trim4 cal_en cal_clk code16
 nregulator vin 0 vout vref trim0 trim1 trim2 trim3 trim4 cal_tap regulator_card
 rtap cal_tap 0 1g
 xload vout 0 output_load

@@ -1,0 +1,51 @@
+.subckt supply_monitor vin vss vref nbias nboost ready
+
+* supply divider, thirteen 100 kOhm units
+* the tap sits at 11/13 of vin once ready, and two bottom units are shorted until then,
+* so the supply must rise past 0.92 V to be ready and fall below 0.89 V to lose it
+xtop1 vin top vss rppd w=0.5u l=190u
+xtop2 top tap vss rppd w=0.5u l=190u
+xbottom1 tap bottom1 vss rppd w=0.5u l=190u
+xbottom2 bottom1 bottom2 vss rppd w=0.5u l=190u
+xbottom3 bottom2 bottom3 vss rppd w=0.5u l=190u
+xbottom4 bottom3 bottom4 vss rppd w=0.5u l=190u
+xbottom5 bottom4 bottom5 vss rppd w=0.5u l=190u
+xbottom6 bottom5 bottom6 vss rppd w=0.5u l=190u
+xbottom7 bottom6 bottom7 vss rppd w=0.5u l=190u
+xbottom8 bottom7 bottom8 vss rppd w=0.5u l=190u
+xbottom9 bottom8 bottom9 vss rppd w=0.5u l=190u
+xbottom10 bottom9 bottom10 vss rppd w=0.5u l=190u
+xbottom11 bottom10 vss vss rppd w=0.5u l=190u
+xhysteresis bottom9 ready_n vss vss sg13_lv_nmos w=1u l=0.13u
+
+* comparator against vref, one base unit of tail
+xcompare_tail common nbias vss vss sg13_lv_nmos w=1u l=2u
+xcompare_tap sense tap common vss sg13_lv_nmos w=4u l=1u
+xcompare_ref good vref common vss sg13_lv_nmos w=4u l=1u
+xcompare_diode sense sense vin vin sg13_lv_pmos w=2u l=1u
+xcompare_mirror good sense vin vin sg13_lv_pmos w=2u l=1u
+
+* second stage and output inverter
+* the stage pmos is strong, so it outpulls its sink while the first stage is still short
+* of headroom early in the supply ramp, and the weak pull-up holds ready low while the
+* bias core is off
+xstage_p ready_n good vin vin sg13_lv_pmos w=8u l=0.13u
+xstage_n ready_n nbias vss vss sg13_lv_nmos w=1u l=2u
+xpullup ready_n vss vin vin sg13_lv_pmos w=0.15u l=40u
+xinvert_n ready ready_n vss vss sg13_lv_nmos w=1u l=0.13u
+xinvert_p ready ready_n vin vin sg13_lv_pmos w=2u l=0.13u
+
+* supply-ramp boost into the ota's boost diode, once ready
+* a tail of a few microamps cannot move the pass gate and its miller capacitor as fast
+* as vin ramps, and vout then runs 50 mV high, so 3 pF on vin through two 1:8
+* mirrors add about 20 uA of tail while the supply rises at 0.1 V/us, and nothing once it is flat
+xramp_cap vin ramp cap_cmim w=44.7u l=44.7u
+xramp_diode ramp ramp vss vss sg13_lv_nmos w=1u l=0.5u
+xramp_mirror ramp_drain ramp vss vss sg13_lv_nmos w=1u l=0.5u m=8
+xramp_switch feed ready ramp_drain vss sg13_lv_nmos w=2u l=0.13u
+* the weak pull-up drains the leakage of the nmos mirror, which the pmos mirror would
+* otherwise multiply into several microamps of tail when fast and hot
+xramp_bleed feed vss vin vin sg13_lv_pmos w=0.15u l=4u
+xramp_pdiode feed feed vin vin sg13_lv_pmos w=2u l=0.5u
+xramp_out nboost feed vin vin sg13_lv_pmos w=2u l=0.5u m=8
+.ends
