@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of the startup bench that ngspice's .meas cannot give: calibration cycles and the untrimmed error."""
+"""Figures of the startup bench that ngspice's .meas cannot give, read from its record of the trim search."""
 
 import argparse
 import math
@@ -105,21 +105,47 @@ def figures(record):
     if len(reset) != 1:
         raise BadRecord(f"rst_n rises {len(reset)} times")
     strobe = [edge for edge in crossings(time, column(record, "cal_clk"), half) if edge > reset[0]]
-    if not strobe:
-        raise BadRecord("cal_clk never rises after reset")
+    done = [edge for edge in crossings(time, column(record, "done"), half) if edge > reset[0]]
+    if len(done) != 1:
+        raise BadRecord(f"done rises {len(done)} times after reset release, not once")
+    if column(record, "done")[-1] <= half:
+        raise BadRecord("done is low at the end of the record")
+    if len(strobe) != 5:
+        raise BadRecord(f"cal_clk rises {len(strobe)} times after reset release, not 5")
+
+    # trim4 is the msb
+    bus = [column(record, f"trim{bit}") for bit in range(5)]
+    codes = [sum(1 << bit for bit, level in enumerate(levels) if level > half) for levels in zip(*bus)]
+    search = sorted({code for t, code in zip(time, codes) if reset[0] <= t <= done[0]})
+    if len(search) < 2:
+        raise BadRecord(f"the trim code never moves between reset release and done (codes {search})")
+
     periods = [later - earlier for earlier, later in zip(clock, clock[1:])]
     if len(periods) < 4:
         raise BadRecord("fewer than five clock edges")
     period = sorted(periods)[len(periods) // 2]
     calibrated = mean_between(time, vout, *WINDOW)
     settled = settled_at(time, vout, calibrated, BAND)
-    cycles = max(0, math.ceil((settled - reset[0]) / period - 1e-9))
+    if settled < reset[0]:
+        raise BadRecord(f"vout settles at {settled * 1e6:.3f} us, before reset release at {reset[0] * 1e6:.3f} us")
+    cycles = math.ceil((settled - reset[0]) / period - 1e-9)
     first = strobe[0]
     untrimmed = mean_between(time, vout, first - UNTRIMMED_WINDOW, first)
+
+    # fall below the running maximum, up to the first comparison
+    peak, fall = vout[0], 0.0
+    for t, value in zip(time, vout):
+        if t > first:
+            break
+        peak = max(peak, value)
+        fall = max(fall, peak - value)
+
     return {
         "cal_cycles": cycles,
         "settle_us": (settled - reset[0]) * 1e6,
         "untrimmed_error_pct": (untrimmed - NOMINAL) / NOMINAL * 100,
+        "final_code": codes[-1],
+        "startup_fall_mv": fall * 1e3,
     }
 
 

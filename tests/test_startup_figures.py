@@ -15,12 +15,30 @@ def square(time, period, high_from=0.0):
     return SUPPLY if time >= high_from and (time % period) < period / 2 else 0.0
 
 
-def write(path, vout, rst_n=lambda t: SUPPLY * (t >= 10.25e-6), clk_period=1e-6, cal_clk=None, end=56e-6, names=None):
-    cal_clk = cal_clk or (lambda t: SUPPLY * (23.0e-6 <= t < 24.0e-6 or 27.0e-6 <= t < 28.0e-6))
-    rows = [" ".join(names or ["time", "v(vout)", "v(vin)", "v(rst_n)", "v(clk)", "v(cal_clk)"])]
+NAMES = ["time", "v(vout)", "v(vin)", "v(rst_n)", "v(clk)", "v(cal_clk)", "v(done)",
+         "v(trim4)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)"]
+STROBES = (23e-6, 27e-6, 31e-6, 35e-6, 39e-6)
+
+
+def strobes(t, starts=STROBES):
+    return SUPPLY * any(start <= t < start + 1e-6 for start in starts)
+
+
+def search(t):
+    # 16, 8, 12, 14, 13, 13 as the bits are decided
+    for decided, code in ((40e-6, 13), (36e-6, 13), (32e-6, 14), (28e-6, 12), (24e-6, 8)):
+        if t >= decided:
+            return code
+    return 16
+
+
+def write(path, vout, rst_n=lambda t: SUPPLY * (t >= 10.25e-6), clk_period=1e-6, cal_clk=strobes,
+          done=lambda t: SUPPLY * (t >= 40.5e-6), code=search, end=56e-6, names=NAMES):
+    rows = [" ".join(names)]
     for index in range(int(round(end / STEP)) + 1):
         t = index * STEP
-        values = [t, vout(t), SUPPLY, rst_n(t), square(t + clk_period / 4, clk_period), cal_clk(t)]
+        bits = [SUPPLY * (code(t) >> bit & 1) for bit in (4, 3, 2, 1, 0)]
+        values = [t, vout(t), SUPPLY, rst_n(t), square(t + clk_period / 4, clk_period), cal_clk(t), done(t), *bits]
         rows.append(" ".join(f"{value:.9e}" for value in values))
     path.write_text("\n".join(rows) + "\n")
     return path
@@ -94,9 +112,11 @@ def test_missing_file_fails(tmp_path, capsys):
     assert "startup_figures" in capsys.readouterr().err
 
 
-def test_missing_column_fails(tmp_path):
-    path = write(tmp_path / "h.dat", settling, names=["time", "v(vout)", "v(vin)", "v(rst_n)", "v(clk)", "v(other)"])
-    assert figures.main([str(path)]) == 1
+@pytest.mark.parametrize("name", ["v(cal_clk)", "v(done)", "v(trim4)", "v(trim0)"])
+def test_missing_column_fails(tmp_path, capsys, name):
+    names = [other if other != name else "v(other)" for other in NAMES]
+    assert figures.main([str(write(tmp_path / "h.dat", settling, names=names))]) == 1
+    assert f"no column {name[2:-1]}" in capsys.readouterr().err
 
 
 def test_garbled_line_fails(tmp_path):
@@ -128,10 +148,113 @@ def test_printed_lines(tmp_path, capsys):
 
 def test_strobe_glitch_before_reset_is_ignored(tmp_path):
     def cal_clk(t):
-        return SUPPLY * (1e-6 <= t < 1.2e-6 or 23.0e-6 <= t < 24.0e-6)
+        return SUPPLY * (1e-6 <= t < 1.2e-6) or strobes(t)
 
     def vout(t):
         return 0.9 if t < 1.3e-6 else settling(t)
 
     found = run(write(tmp_path / "m.dat", vout, cal_clk=cal_clk))
     assert found["untrimmed_error_pct"] == pytest.approx(-1.25, abs=1e-3)
+    assert found["startup_fall_mv"] == pytest.approx(110, abs=0.01)
+
+
+def test_final_code(tmp_path, capsys):
+    found = run(write(tmp_path / "n.dat", settling))
+    assert found["final_code"] == 13
+    assert figures.main([str(tmp_path / "n.dat")]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert printed["final_code"] == "13"
+
+
+def test_final_code_is_read_after_done(tmp_path):
+    found = run(write(tmp_path / "o.dat", settling, code=lambda t: 27 if t >= 40.8e-6 else search(t)))
+    assert found["final_code"] == 27
+
+
+def test_dead_trim_bus_fails(tmp_path):
+    path = write(tmp_path / "p.dat", settling, code=lambda t: 16)
+    with pytest.raises(figures.BadRecord, match="trim code never moves"):
+        run(path)
+
+
+def test_bus_moving_only_after_done_fails(tmp_path):
+    path = write(tmp_path / "q.dat", settling, code=lambda t: 13 if t >= 41e-6 else 16)
+    with pytest.raises(figures.BadRecord, match="trim code never moves"):
+        run(path)
+
+
+def test_flat_record_fails(tmp_path, capsys):
+    path = write(tmp_path / "r.dat", lambda t: 0.8)
+    with pytest.raises(figures.BadRecord, match="before reset release"):
+        run(path)
+    assert figures.main([str(path)]) == 1
+    assert "before reset release" in capsys.readouterr().err
+
+
+def test_output_frozen_at_the_reset_code_fails(tmp_path):
+    path = write(tmp_path / "s.dat", lambda t: min(0.79, 0.79 * t / 5e-6), code=lambda t: 16)
+    with pytest.raises(figures.BadRecord):
+        run(path)
+
+
+@pytest.mark.parametrize("done, count", [
+    (lambda t: SUPPLY * (40.5e-6 <= t < 41e-6 or t >= 45e-6), 2),
+    (lambda t: 0.0, 0),
+])
+def test_done_must_rise_once(tmp_path, done, count):
+    path = write(tmp_path / "t.dat", settling, done=done)
+    with pytest.raises(figures.BadRecord, match=f"done rises {count} times"):
+        run(path)
+
+
+def test_done_before_reset_does_not_count(tmp_path):
+    path = write(tmp_path / "u.dat", settling, done=lambda t: SUPPLY * (2e-6 <= t < 3e-6))
+    with pytest.raises(figures.BadRecord, match="done rises 0 times"):
+        run(path)
+
+
+def test_done_falling_again_fails(tmp_path):
+    path = write(tmp_path / "v.dat", settling, done=lambda t: SUPPLY * (40.5e-6 <= t < 50e-6))
+    with pytest.raises(figures.BadRecord, match="done is low"):
+        run(path)
+
+
+@pytest.mark.parametrize("starts", [STROBES[:4], STROBES + (42e-6,)])
+def test_five_strobes_are_needed(tmp_path, starts):
+    path = write(tmp_path / "w.dat", settling, cal_clk=lambda t: strobes(t, starts))
+    with pytest.raises(figures.BadRecord, match=f"cal_clk rises {len(starts)} times"):
+        run(path)
+
+
+def ramp(t):
+    return 0.79 * t / 10e-6 if t < 10e-6 else settling(t)
+
+
+def test_clean_ramp_has_no_fall(tmp_path):
+    assert run(write(tmp_path / "x.dat", ramp))["startup_fall_mv"] == pytest.approx(0, abs=1e-6)
+
+
+def test_one_dip(tmp_path):
+    found = run(write(tmp_path / "y.dat", lambda t: ramp(t) - 0.05 * (15e-6 <= t < 16e-6)))
+    assert found["startup_fall_mv"] == pytest.approx(50, abs=0.01)
+
+
+def test_dip_during_the_ramp(tmp_path):
+    found = run(write(tmp_path / "z.dat", lambda t: ramp(t) - 0.3 * (5e-6 <= t < 6e-6)))
+    peak, lowest = ramp(5e-6 - STEP), ramp(5e-6) - 0.3
+    assert found["startup_fall_mv"] == pytest.approx((peak - lowest) * 1e3, abs=0.01)
+
+
+@pytest.mark.parametrize("first, second", [(0.03, 0.06), (0.06, 0.03)])
+def test_deeper_of_two_dips(tmp_path, first, second):
+    def vout(t):
+        return ramp(t) - first * (13e-6 <= t < 14e-6) - second * (17e-6 <= t < 18e-6)
+
+    assert run(write(tmp_path / "aa.dat", vout))["startup_fall_mv"] == pytest.approx(60, abs=0.01)
+
+
+def test_dip_after_the_first_strobe_is_left_out(tmp_path):
+    def vout(t):
+        return ramp(t) - 0.02 * (15e-6 <= t < 16e-6) - 0.1 * (23.2e-6 <= t < 23.4e-6)
+
+    assert run(write(tmp_path / "ab.dat", vout))["startup_fall_mv"] == pytest.approx(20, abs=0.01)
