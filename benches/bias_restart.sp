@@ -24,9 +24,8 @@ cw_sense sense 0 20f
 cw_nbias nbias 0 30f
 cw_nboost nboost 0 20f
 
-* pass gate clamp released when reset ends, as in the whole circuit
-vreset reset 0 pwl(0 0 10.25u 0 10.26u {vdd})
-ren reset en 1k
+* en high, as the supply-good signal is whenever the supply is up
+ren vin en 1k
 
 * feedback at code 16 and the output load
 vhigh high 0 {vdd}
@@ -44,13 +43,19 @@ bload vout 0 i=100u*tanh(max(v(vout), 0)/0.05)
 xreadout readout nbias 0 0 sg13_lv_nmos w=1u l=2u
 vreadout readout 0 0.35
 
-* core held in its zero-current state at time zero
-.ic v(nbias)=0 v(xbias.pb)={vdd} v(xbias.start)=0 v(nboost)=0 v(gate)={vdd}
+* core clamp, released at 1 us
+* the clamp holds the core at zero current through the operating point, so no node needs an
+* initial condition
+* it is short and narrow because its released charge and its leakage when off both pull nbias
+* down, which would delay a start from leakage
+vclamp clamp_drive 0 pwl(0 {vdd} 1u {vdd} 1.005u 0)
+rclamp clamp_drive clamp 1k
+xclamp nbias clamp 0 0 sg13_lv_nmos w=2u l=0.13u
 
 .control
 set num_threads=1
 save v(vout) i(vreadout)
-tran 10n 15u 0 20n uic
+tran 10n 15u 0 20n
 meas tran core_current avg i(vreadout) from=14u to=15u
 meas tran vout_peak max v(vout)
 let ibias_ua = -core_current*1e6
