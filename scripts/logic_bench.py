@@ -1,15 +1,18 @@
 #!/usr/bin/env python3
-"""Logic bench of sar_trim: the Icarus reset test, then trim searches around the regulator model."""
+"""Logic bench of sar_trim: the Icarus reset test, then trim searches around the regulator model set from the blocks."""
 
 import argparse
 import concurrent.futures
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
+
+import model_bench
 
 TARGET_VOLTS = 0.8
 CODES = 32
@@ -240,10 +243,38 @@ def parse_reset_log(text, returncode):
     return failures
 
 
+# model card
+
+SUPPLY_VOLTS = 1.2
+
+
+def corner_conditions():
+    """Supply and temperature of the corner, whose supply must be the one that the searches run from."""
+    try:
+        vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError) as error:
+        raise BenchError(f"the corner's supply or temperature is not given ({error})") from None
+    if abs(vdd - SUPPLY_VOLTS) > 1e-9:
+        raise BenchError(f"the blocks would be characterised at {vdd:g} V, but the searches run at {SUPPLY_VOLTS:g} V")
+    return vdd, temp
+
+
+def characterise_model(folder, header, netlist, vdd, temp):
+    """Card of the regulator model from the model bench's characterisation of the blocks in netlist."""
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        model_bench.take_netlists(folder, header, netlist)
+        card = model_bench.characterise(folder, vdd, temp)
+    except model_bench.BenchError as error:
+        raise BenchError(f"the characterisation of the blocks failed: {error}") from None
+    model_bench.write_card(card, folder / "card.spice")
+    return folder / "card.spice"
+
+
 # decks
 
-SUPPLY = """
-vsupply vin 0 1.2
+SUPPLY = f"""
+vsupply vin 0 {SUPPLY_VOLTS:g}
 vreference reference 0 0.75
 """
 
@@ -352,8 +383,21 @@ def run_ngspice(folder, deck):
     return text
 
 
+def check_cosimulation(log):
+    """d_cosim only warns when the state machine failed to load, and the search then runs without it."""
+    if re.search(r"mismatched XSPICE/co-simulator (input|output) counts", log):
+        raise ValueError("the state machine was not loaded into d_cosim")
+
+
 def run_search(folder, header, osdi, vvp, offset, parameters=""):
-    log = run_ngspice(folder, search_deck(header, osdi, vvp, offset, parameters))
+    # ngspice lowercases sim_args with the rest of the model line, so the build is copied in under a lowercase name
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(vvp, folder / "sar_trim.vvp")
+    log = run_ngspice(folder, search_deck(header, osdi, "sar_trim.vvp", offset, parameters))
+    try:
+        check_cosimulation(log)
+    except ValueError as error:
+        raise BenchError(f"{folder / 'run.log'}: {error}") from None
     match = re.search(r"^vout_end\s*=\s*(\S+)", log, re.MULTILINE)
     if not match:
         raise BenchError(f"no vout_end in {folder / 'run.log'}")
@@ -404,13 +448,18 @@ def main():
     parser.add_argument("--vvp", default="build/sar_trim.vvp")
     parser.add_argument("--osdi", default="build/model/regulator.osdi")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER", ""))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST", ""),
+                        help="cells to characterise at the corner's supply and temperature")
     parser.add_argument("--work", default=os.environ.get("SIGNOFF_DIR", "build/logic_bench"))
     parser.add_argument("--jobs", type=int, default=2)
-    parser.add_argument("--card", help="model card of a model bench run, in place of the model's defaults")
+    parser.add_argument("--card", help="model card of a model bench run, in place of characterising the cells")
     args = parser.parse_args()
 
     if not args.header:
         print("logic bench: no spice header (SIGNOFF_HEADER or --header)", file=sys.stderr)
+        return 2
+    if not args.card and not args.netlist:
+        print("logic bench: no cells to characterise (SIGNOFF_NETLIST or --netlist) and no --card", file=sys.stderr)
         return 2
     vvp, osdi, header = (Path(name).resolve() for name in (args.vvp, args.osdi, args.header))
     work = Path(args.work).resolve()
@@ -418,7 +467,11 @@ def main():
 
     try:
         check_inputs(vvp, osdi, header)
-        parameters = card_parameters(args.card) if args.card else ""
+        if args.card:
+            card = Path(args.card).resolve()
+        else:
+            card = characterise_model(work / "model", header, Path(args.netlist).resolve(), *corner_conditions())
+        parameters = card_parameters(card)
 
         reset_failures, reset_report = run_reset_test(work / "reset")
 
@@ -441,6 +494,7 @@ def main():
         print(f"logic bench could not run: {error}", file=sys.stderr)
         return 1
 
+    print(f"model card: {card}")
     for line in reset_report:
         print(line)
     print()

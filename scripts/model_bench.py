@@ -24,6 +24,21 @@ VOUT_HELD = 0.8
 VOUT_LOW = 0.65
 HEAVY_LOAD = 5e-3
 
+# fit grids
+SLOPES = np.arange(1.0, 2.0, 0.01)
+THRESHOLDS = np.arange(0.0, 1.0, 0.002)
+REPLICA_RATIOS = np.exp(np.linspace(math.log(10), math.log(1000), 400))
+REPLICA_CAPS = np.exp(np.linspace(math.log(5e-6), math.log(1e-3), 300))
+
+# rms error of the log current above which a law is taken not to hold, about twice what the
+# inversion laws and the rounder tanh of the replica cap leave on their sweeps
+LAW_RMS_LIMIT = 0.03
+CAP_RMS_LIMIT = 0.1
+
+# the sense diode's drain is its gate, so at a few Ut it leaves saturation and bends away from the
+# inversion law (exp(-4), or 2%, at 4 Ut)
+SATURATED_UT = 4
+
 
 class BenchError(Exception):
     pass
@@ -79,23 +94,39 @@ def thermal_voltage(temp_c):
     return BOLTZMANN_OVER_CHARGE * (temp_c + 273.15)
 
 
-def fit_inversion(drive, current, ut, thetas=(0.0,)):
+def check_interior(what, picks):
+    """A best point on the edge of its grid may only be the nearest to an optimum beyond it, so the fit fails."""
+    for name, (grid, index) in picks.items():
+        if len(grid) > 1 and index in (0, len(grid) - 1):
+            raise BenchError(f"the {what} fit is clipped: {name} = {grid[index]:.4g} is at the edge of "
+                             f"its grid, {grid[0]:.4g} to {grid[-1]:.4g}")
+
+
+def check_rms(what, rms, limit):
+    if not rms <= limit:
+        raise BenchError(f"the {what} fit misses its sweep by {rms:.3g} rms in log current, over its bound of {limit}")
+
+
+def fit_inversion(what, drive, current, ut, thetas=(0.0,)):
     """Least-squares fit in log current of i = i_spec * f**2 / (1 + theta * f), f = ln(1 + exp((drive - vt) / 2nUt))."""
     logarithm = np.log(current)
-    thresholds = np.arange(0.0, 1.0, 0.002)[:, None]
     best = None
-    for n in np.arange(1.0, 2.0, 0.01):
-        inversion = np.log1p(np.exp((drive[None, :] - thresholds) / (2 * n * ut)))
-        for theta in thetas:
+    for slope_index, n in enumerate(SLOPES):
+        inversion = np.log1p(np.exp((drive[None, :] - THRESHOLDS[:, None]) / (2 * n * ut)))
+        for theta_index, theta in enumerate(thetas):
             shape = np.log(inversion ** 2 / (1 + theta * inversion))
             offset = np.mean(logarithm[None, :] - shape, axis=1)
             error = np.sum((logarithm[None, :] - shape - offset[:, None]) ** 2, axis=1)
             index = int(np.argmin(error))
             if best is None or error[index] < best[0]:
-                best = (error[index], n, float(thresholds[index, 0]), theta, offset[index])
-    error, n, threshold, theta, offset = best
-    return {"i_spec": math.exp(offset), "v_threshold": threshold, "n": n, "theta": theta,
-            "fit_rms": math.sqrt(error / len(drive))}
+                best = (error[index], slope_index, index, theta_index, offset[index])
+    error, slope_index, threshold_index, theta_index, offset = best
+    check_interior(what, {"n": (SLOPES, slope_index), "threshold": (THRESHOLDS, threshold_index),
+                          "theta": (thetas, theta_index)})
+    rms = math.sqrt(error / len(drive))
+    check_rms(what, rms, LAW_RMS_LIMIT)
+    return {"i_spec": math.exp(offset), "v_threshold": float(THRESHOLDS[threshold_index]),
+            "n": float(SLOPES[slope_index]), "theta": float(thetas[theta_index]), "fit_rms": rms}
 
 
 def fit_pass(gate, current_high, current_low, vdd, ut):
@@ -108,7 +139,7 @@ def fit_pass(gate, current_high, current_low, vdd, ut):
     if ratio <= 1:
         raise BenchError(f"the pass current does not rise with its drain voltage (ratio {ratio:.4f})")
     v_early = (drain_low - ratio * drain_high) / (ratio - 1)
-    fitted = fit_inversion(vdd - gate[usable], current_high[usable] / (1 + drain_high / v_early), ut,
+    fitted = fit_inversion("pass", vdd - gate[usable], current_high[usable] / (1 + drain_high / v_early), ut,
                            thetas=np.arange(0.0, 2.0, 0.04))
     return {"i_spec": fitted["i_spec"], "v_threshold": fitted["v_threshold"], "n_pass": fitted["n"],
             "theta": fitted["theta"], "v_early": v_early, "fit_rms": fitted["fit_rms"]}
@@ -116,10 +147,13 @@ def fit_pass(gate, current_high, current_low, vdd, ut):
 
 def fit_diode(voltage, current, ut):
     """Law of the sense diode that the replica current flows into, between 0.3 and 100 uA."""
-    usable = (current > 0.3e-6) & (current < 100e-6)
+    # kept to saturation rather than given a wider grid, because fast and hot the lowest currents
+    # sit below 1 Ut, where no inversion law holds and n was clipped at 1.00
+    usable = (current > 0.3e-6) & (current < 100e-6) & (voltage >= SATURATED_UT * ut)
     if usable.sum() < 10:
-        raise BenchError("the boost sweep has fewer than 10 points between 0.3 and 100 uA")
-    fitted = fit_inversion(voltage[usable], current[usable], ut)
+        raise BenchError(f"the boost sweep has fewer than 10 points between 0.3 and 100 uA "
+                         f"at {SATURATED_UT} Ut or more")
+    fitted = fit_inversion("diode", voltage[usable], current[usable], ut)
     return {"i_diode": fitted["i_spec"], "v_diode": fitted["v_threshold"], "n_diode": fitted["n"]}
 
 
@@ -129,13 +163,17 @@ def fit_replica(current_pass, current_sense):
     if usable.sum() < 10:
         raise BenchError("the replica sweep has fewer than 10 points between 20 uA and 8 mA")
     passing, sensed = current_pass[usable], np.log(current_sense[usable])
+    caps = REPLICA_CAPS[:, None]
     best = None
-    for ratio in np.exp(np.linspace(math.log(10), math.log(1000), 400)):
-        for cap in np.exp(np.linspace(math.log(5e-6), math.log(1e-3), 300)):
-            error = np.sum((np.log(cap * np.tanh(passing / (ratio * cap))) - sensed) ** 2)
-            if best is None or error < best[0]:
-                best = (error, ratio, cap)
-    return {"n_replica": best[1], "i_cap": best[2]}
+    for ratio_index, ratio in enumerate(REPLICA_RATIOS):
+        error = np.sum((np.log(caps * np.tanh(passing[None, :] / (ratio * caps))) - sensed[None, :]) ** 2, axis=1)
+        cap_index = int(np.argmin(error))
+        if best is None or error[cap_index] < best[0]:
+            best = (error[cap_index], ratio_index, cap_index)
+    error, ratio_index, cap_index = best
+    check_interior("replica", {"ratio": (REPLICA_RATIOS, ratio_index), "cap": (REPLICA_CAPS, cap_index)})
+    check_rms("replica", math.sqrt(error / len(passing)), CAP_RMS_LIMIT)
+    return {"n_replica": float(REPLICA_RATIOS[ratio_index]), "i_cap": float(REPLICA_CAPS[cap_index])}
 
 
 def fit_boost(current_sense, current_tail, sense_heavy):
@@ -336,6 +374,15 @@ def write_card(card, path):
     path.write_text(f".model regulator_card regulator_model {fields}\n")
 
 
+def take_netlists(folder, header, netlist):
+    """The corner's header and cells in the folder, under the names that the decks include."""
+    for source, name in ((header, "header.spice"), (netlist, "cells.spice")):
+        if not source.is_file():
+            raise BenchError(f"{source} is missing")
+        if source.resolve() != (folder / name).resolve():
+            shutil.copyfile(source, folder / name)
+
+
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -345,11 +392,7 @@ def main():
         print(f"model_bench: the corner's environment is incomplete ({error})", file=sys.stderr)
         return 2
     try:
-        for source, name in ((header, "header.spice"), (netlist, "cells.spice")):
-            if not source.is_file():
-                raise BenchError(f"{source} is missing")
-            if source.resolve() != (folder / name).resolve():
-                shutil.copyfile(source, folder / name)
+        take_netlists(folder, header, netlist)
         card = characterise(folder, vdd, temp)
         write_card(card, folder / "card.spice")
         circuit, model = load_step_decks(folder)

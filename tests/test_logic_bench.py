@@ -167,6 +167,22 @@ def test_every_code_must_be_covered():
     assert bench.uncovered_codes(codes) == []
 
 
+# co-simulation
+
+def test_search_deck_names_the_build_in_its_folder():
+    deck = bench.search_deck(Path("/tmp/Run/header.spice"), Path("/tmp/Run/regulator.osdi"), "sar_trim.vvp", 0.05)
+    assert 'sim_args=["sar_trim.vvp"]' in deck
+    assert "offset=0.05 " in deck
+
+
+def test_unloaded_state_machine_fails():
+    log = ("Instance: alogic   Message: Warning: mismatched XSPICE/co-simulator input counts: 3/0.\n"
+           "vout_end            =  7.482077e-01\n")
+    with pytest.raises(ValueError, match="not loaded"):
+        bench.check_cosimulation(log)
+    bench.check_cosimulation("vout_end            =  7.482077e-01\n")
+
+
 # reset test
 
 def test_reset_log():
@@ -192,9 +208,84 @@ def test_missing_build_fails_without_a_count(tmp_path, monkeypatch, capsys):
     header.write_text("* kit libraries\n")
     monkeypatch.chdir(CASES.parents[1])
     monkeypatch.setattr(sys, "argv", ["logic_bench.py", "--vvp", str(tmp_path / "missing.vvp"),
-                                      "--osdi", str(header), "--header", str(header), "--work", str(tmp_path)])
+                                      "--osdi", str(header), "--header", str(header), "--netlist", str(header),
+                                      "--work", str(tmp_path)])
     assert bench.main() != 0
-    assert "failures" not in capsys.readouterr().out
+    captured = capsys.readouterr()
+    assert "missing state machine build" in captured.err
+    assert "failures" not in captured.out
+
+
+def bench_inputs(tmp_path, monkeypatch):
+    """A header, cells and builds that pass the input checks, with the bench run from the project."""
+    for name in ("header.spice", "cells.spice", "regulator.osdi", "sar_trim.vvp"):
+        (tmp_path / name).write_text("* stand-in\n")
+    monkeypatch.chdir(CASES.parents[1])
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_TEMP", "25")
+    return ["logic_bench.py", "--vvp", str(tmp_path / "sar_trim.vvp"), "--osdi", str(tmp_path / "regulator.osdi"),
+            "--header", str(tmp_path / "header.spice"), "--work", str(tmp_path / "work")]
+
+
+def test_no_cells_and_no_card_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.setattr(sys, "argv", bench_inputs(tmp_path, monkeypatch))
+    assert bench.main() != 0
+    captured = capsys.readouterr()
+    assert "no cells to characterise" in captured.err
+    assert "failures" not in captured.out
+
+
+def test_failed_characterisation_fails_the_bench(tmp_path, monkeypatch, capsys):
+    def clipped(folder, vdd, temp):
+        assert (folder / "cells.spice").read_text() == "* stand-in\n"
+        raise bench.model_bench.BenchError("the diode fit is clipped: n = 1 is at the edge of its grid")
+
+    monkeypatch.setattr(bench.model_bench, "characterise", clipped)
+    monkeypatch.setattr(sys, "argv", bench_inputs(tmp_path, monkeypatch) + ["--netlist", str(tmp_path / "cells.spice")])
+    assert bench.main() == 1
+    captured = capsys.readouterr()
+    assert "characterisation of the blocks failed: the diode fit is clipped" in captured.err
+    assert "failures" not in captured.out
+
+
+def test_missing_cells_fail_the_bench(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(sys, "argv", bench_inputs(tmp_path, monkeypatch) + ["--netlist", str(tmp_path / "none.spice")])
+    assert bench.main() == 1
+    captured = capsys.readouterr()
+    assert "none.spice is missing" in captured.err
+    assert "failures" not in captured.out
+
+
+def test_characterised_card_is_written_at_the_corner(tmp_path, monkeypatch):
+    asked = []
+
+    def card(folder, vdd, temp):
+        asked.append((vdd, temp))
+        return {"i_spec": 0.00241, "n_diode": 1.03}
+
+    monkeypatch.setattr(bench.model_bench, "characterise", card)
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* stand-in\n")
+    path = bench.characterise_model(tmp_path / "model", tmp_path / "header.spice", tmp_path / "cells.spice", 1.2, 25.0)
+    assert asked == [(1.2, 25.0)]
+    assert bench.card_parameters(path) == "i_spec=0.00241 n_diode=1.03"
+
+
+def test_corner_conditions(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_TEMP", "-20")
+    assert bench.corner_conditions() == (1.2, -20.0)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.32")
+    with pytest.raises(bench.BenchError, match="characterised at 1.32 V, but the searches run at 1.2 V"):
+        bench.corner_conditions()
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_TEMP", "")
+    with pytest.raises(bench.BenchError, match="not given"):
+        bench.corner_conditions()
+    monkeypatch.delenv("SIGNOFF_TEMP")
+    with pytest.raises(bench.BenchError, match="not given"):
+        bench.corner_conditions()
 
 
 def test_card_parameters_are_passed_on(tmp_path):

@@ -12,9 +12,14 @@ CASES = Path(__file__).resolve().parent / "cases"
 UT = bench.thermal_voltage(25.0)
 
 
-def inversion_law(drive, i_spec, threshold, n, theta=0.0):
-    shape = np.log1p(np.exp((drive - threshold) / (2 * n * UT)))
+def inversion_law(drive, i_spec, threshold, n, theta=0.0, ut=UT):
+    shape = np.log1p(np.exp((drive - threshold) / (2 * n * ut)))
     return i_spec * shape ** 2 / (1 + theta * shape)
+
+
+def alternating(count, amplitude):
+    """Factors exp(+a) and exp(-a) in turn, which no smooth law absorbs, so the fit's rms is a."""
+    return np.exp(amplitude * np.where(np.arange(count) % 2, 1.0, -1.0))
 
 
 # records
@@ -61,12 +66,60 @@ def test_a_garbled_echo_fails():
 
 def test_inversion_fit_recovers_a_known_law():
     drive = np.linspace(0.2, 0.7, 120)
-    fitted = bench.fit_inversion(drive, inversion_law(drive, 2e-3, 0.45, 1.3, 0.4), UT,
+    fitted = bench.fit_inversion("pass", drive, inversion_law(drive, 2e-3, 0.45, 1.3, 0.4), UT,
                                  thetas=np.arange(0.0, 1.0, 0.02))
     assert fitted["v_threshold"] == pytest.approx(0.45, abs=0.003)
     assert fitted["n"] == pytest.approx(1.3, abs=0.011)
     assert fitted["theta"] == pytest.approx(0.4, abs=0.021)
     assert fitted["i_spec"] == pytest.approx(2e-3, rel=0.05)
+    assert fitted["fit_rms"] < 0.003
+
+
+@pytest.mark.parametrize("threshold, n, clipped", [(0.45, 0.9, "n = 1 "), (0.45, 2.3, "n = 1.99 "),
+                                                   (1.05, 1.3, "threshold = 0.998 ")])
+def test_inversion_fit_clipped_at_an_edge_fails(threshold, n, clipped):
+    drive = np.linspace(0.2, 0.7, 120)
+    with pytest.raises(bench.BenchError, match=f"pass fit is clipped: {clipped}"):
+        bench.fit_inversion("pass", drive, inversion_law(drive, 2e-3, threshold, n), UT)
+
+
+@pytest.mark.parametrize("theta, clipped", [(0.8, "theta = 0.5 "), (0.0, "theta = 0.1 ")])
+def test_inversion_fit_clipped_in_theta_fails(theta, clipped):
+    drive = np.linspace(0.2, 0.9, 140)
+    with pytest.raises(bench.BenchError, match=f"clipped: {clipped}"):
+        bench.fit_inversion("pass", drive, inversion_law(drive, 2e-3, 0.45, 1.3, theta), UT,
+                            thetas=np.arange(0.1, 0.51, 0.1))
+
+
+def test_inversion_fit_rms_against_its_bound():
+    drive = np.linspace(0.2, 0.7, 120)
+    current = inversion_law(drive, 2e-3, 0.45, 1.3)
+    fitted = bench.fit_inversion("pass", drive, current * alternating(120, 0.02), UT)
+    assert fitted["fit_rms"] == pytest.approx(0.02, rel=0.01)
+    assert fitted["n"] == pytest.approx(1.3, abs=0.011)
+    with pytest.raises(bench.BenchError, match="pass fit misses its sweep by 0.04 rms"):
+        bench.fit_inversion("pass", drive, current * alternating(120, 0.04), UT)
+
+
+def test_diode_fit_keeps_to_saturation():
+    hot = bench.thermal_voltage(85.0)
+    voltage = np.linspace(0.02, 0.3, 141)
+    current = inversion_law(voltage, 5e-5, 0.17, 1.2, ut=hot) * (1 - np.exp(-voltage / hot))
+    fitted = bench.fit_diode(voltage, current, hot)
+    assert fitted["n_diode"] == pytest.approx(1.2, abs=0.05)
+    assert fitted["v_diode"] == pytest.approx(0.17, abs=0.01)
+    assert fitted["i_diode"] == pytest.approx(5e-5, rel=0.2)
+    usable = (current > 0.3e-6) & (current < 100e-6)
+    with pytest.raises(bench.BenchError, match="diode fit is clipped: n = 1 "):
+        bench.fit_inversion("diode", voltage[usable], current[usable], hot)
+
+
+def test_diode_fit_without_saturated_points_fails():
+    hot = bench.thermal_voltage(85.0)
+    voltage = np.linspace(0.02, 0.12, 51)
+    current = inversion_law(voltage, 5e-5, 0.17, 1.2, ut=hot) * (1 - np.exp(-voltage / hot))
+    with pytest.raises(bench.BenchError, match="fewer than 10 points"):
+        bench.fit_diode(voltage, current, hot)
 
 
 def test_pass_fit_finds_the_early_voltage():
@@ -93,6 +146,23 @@ def test_replica_fit_recovers_ratio_and_cap():
     fitted = bench.fit_replica(channel, sense)
     assert fitted["n_replica"] == pytest.approx(41, rel=0.02)
     assert fitted["i_cap"] == pytest.approx(70e-6, rel=0.03)
+
+
+@pytest.mark.parametrize("ratio, cap, clipped", [(41, 2e-6, "cap = 5e-06 "), (41, 3e-3, "cap = 0.001 "),
+                                                (6, 70e-6, "ratio = 10 ")])
+def test_replica_fit_clipped_at_an_edge_fails(ratio, cap, clipped):
+    channel = np.geomspace(30e-6, 7e-3, 80)
+    with pytest.raises(bench.BenchError, match=f"replica fit is clipped: {clipped}"):
+        bench.fit_replica(channel, cap * np.tanh(channel / (ratio * cap)))
+
+
+def test_replica_fit_rms_against_its_bound():
+    channel = np.geomspace(30e-6, 7e-3, 80)
+    sense = 70e-6 * np.tanh(channel / (41 * 70e-6))
+    fitted = bench.fit_replica(channel, sense * alternating(80, 0.06))
+    assert fitted["n_replica"] == pytest.approx(41, rel=0.02)
+    with pytest.raises(bench.BenchError, match="replica fit misses its sweep by 0.15 rms"):
+        bench.fit_replica(channel, sense * alternating(80, 0.15))
 
 
 def test_boost_fit_recovers_base_and_gain():
@@ -211,3 +281,23 @@ def test_a_garbled_droop_fails(tmp_path):
     log.write_text("droop_v = 1.3484O30000e-01\n")
     with pytest.raises(bench.BenchError, match="droop_v is"):
         bench.droop_of(log)
+
+
+def test_a_clipped_fit_fails_the_bench(tmp_path, monkeypatch, capsys):
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.32")
+    monkeypatch.setenv("SIGNOFF_TEMP", "85")
+
+    def clipped(folder, vdd, temp):
+        drive = np.linspace(0.2, 0.7, 120)
+        return bench.fit_inversion("diode", drive, inversion_law(drive, 5e-5, 0.45, 0.9), UT)
+
+    monkeypatch.setattr(bench, "characterise", clipped)
+    assert bench.main() == 1
+    captured = capsys.readouterr()
+    assert "diode fit is clipped: n = 1 " in captured.err
+    assert "droop_error_pct" not in captured.out
