@@ -22,6 +22,7 @@ BOLTZMANN_OVER_CHARGE = 8.617333e-5
 VREF = 0.75
 VOUT_HELD = 0.8
 VOUT_LOW = 0.65
+LIGHT_LOAD = 1e-4
 HEAVY_LOAD = 5e-3
 
 # fit grids
@@ -185,6 +186,20 @@ def fit_boost(current_sense, current_tail, sense_heavy):
     if slope <= 0 or intercept <= 0:
         raise BenchError(f"the tail does not grow with the sense current (k {slope:.3g}, base {intercept:.3g} A)")
     return {"k_boost": slope, "i_base": intercept}
+
+
+def replica_figures(current_pass, current_sense, current_tail):
+    """Pass-to-sense ratio at the light and heavy loads, tail at light load and the largest sense current."""
+    order = np.argsort(current_pass)
+    passing, sensed, tail = current_pass[order], current_sense[order], current_tail[order]
+    if len(passing) < 10 or not passing[0] <= LIGHT_LOAD < HEAVY_LOAD <= passing[-1]:
+        raise BenchError("the replica sweep does not span 0.1 to 5 mA of pass current")
+    if np.any(sensed <= 0):
+        raise BenchError("the replica sweep has a sense current of zero or less")
+    sense_light, sense_heavy = np.interp([LIGHT_LOAD, HEAVY_LOAD], passing, sensed)
+    return {"pass_to_sense_light": LIGHT_LOAD / sense_light, "pass_to_sense_heavy": HEAVY_LOAD / sense_heavy,
+            "tail_light_ua": 1e6 * float(np.interp(LIGHT_LOAD, passing, tail)),
+            "sense_max_ua": 1e6 * float(np.max(sensed))}
 
 
 def settling_time(time, value, start, fraction=1 - math.exp(-1)):
@@ -394,6 +409,8 @@ def main():
     try:
         take_netlists(folder, header, netlist)
         card = characterise(folder, vdd, temp)
+        chain = read_table(folder / "chain_dc.dat", ["ipass", "isense", "itail"])
+        replica = replica_figures(chain["ipass"], chain["isense"], chain["itail"])
         write_card(card, folder / "card.spice")
         circuit, model = load_step_decks(folder)
         droop_model = droop_of(run_deck(model, folder))
@@ -409,6 +426,8 @@ def main():
     print(f"droop_model_v = {droop_model:.6g}")
     print(f"droop_transistors_v = {droop_circuit:.6g}")
     print(f"replica_ratio = {card['n_replica']:.4g}")
+    for name, value in replica.items():
+        print(f"{name} = {value:.4g}")
     print(f"boost_cap_ua = {1e6 * card['i_cap']:.4g}")
     print(f"base_tail_ua = {1e6 * card['i_mirror']:.4g}")
     print(f"boost_node_pf = {1e12 * card['c_boost']:.4g}")

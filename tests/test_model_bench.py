@@ -301,3 +301,34 @@ def test_a_clipped_fit_fails_the_bench(tmp_path, monkeypatch, capsys):
     captured = capsys.readouterr()
     assert "diode fit is clipped: n = 1 " in captured.err
     assert "droop_error_pct" not in captured.out
+
+
+def replica_sweep(descending=False):
+    passing = np.linspace(20e-6, 8e-3, 200)
+    sense = np.minimum(passing / 80, 60e-6)
+    tail = 2e-6 + sense
+    if descending:
+        return passing[::-1], sense[::-1], tail[::-1]
+    return passing, sense, tail
+
+
+@pytest.mark.parametrize("descending", [False, True])
+def test_replica_figures_of_a_known_sweep(descending):
+    found = bench.replica_figures(*replica_sweep(descending))
+    assert found["pass_to_sense_light"] == pytest.approx(80, rel=1e-3)
+    assert found["pass_to_sense_heavy"] == pytest.approx(5e-3 / 60e-6, rel=1e-3)
+    assert found["tail_light_ua"] == pytest.approx(3.25, rel=1e-3)
+    assert found["sense_max_ua"] == pytest.approx(60, rel=1e-6)
+
+
+def test_replica_figures_need_the_whole_load_range():
+    passing, sense, tail = replica_sweep()
+    keep = passing < 4e-3
+    with pytest.raises(bench.BenchError):
+        bench.replica_figures(passing[keep], sense[keep], tail[keep])
+
+
+def test_replica_figures_refuse_a_dead_sense_branch():
+    passing, sense, tail = replica_sweep()
+    with pytest.raises(bench.BenchError):
+        bench.replica_figures(passing, sense * 0, tail)
