@@ -22,6 +22,9 @@ startup: deps model logic extracted
 
 plots: startup
 	$(PYTHON) scripts/plot_startup.py $(RECORD) doc/startup_tt.png --title "startup bench, $(TYPICAL), extracted core"
+	signoff sim $(CONFIG) reset_cycle --corner $(TYPICAL) --out build/plots/reset_cycle
+	$(PYTHON) scripts/plot_startup.py build/plots/reset_cycle/spec/reset_cycle/$(TYPICAL)/reset_cycle.dat doc/reset_cycle_tt.png \
+	  --title "reset_cycle bench, $(TYPICAL), extracted core"
 
 # datasheet curves at the typical corner, run outside ci
 curves: model extracted
@@ -98,7 +101,7 @@ check: deps model logic synth dividers extracted test
 # runs outside ci, recorded in the datasheet
 crossings: model logic extracted
 	for corner in $(CROSSINGS); do \
-	  signoff sim benches/crossings.toml startup load_step psrr bias_start --corner $$corner --samples 0 --out build/crossings/$$corner; \
+	  signoff sim benches/crossings.toml startup load_step psrr bias_start reset_cycle --corner $$corner --samples 0 --out build/crossings/$$corner; \
 	  signoff sim benches/crossings.toml loop_gain --corner $$corner --at iload=100u,5m --out build/crossings/$$corner.loop_gain; \
 	done 2>&1 | tee build/crossings.log
 

@@ -1,7 +1,7 @@
 hutch-vreg datasheet
 ====================
 
-hutch-vreg is an output-capacitorless LDO for 0.8 V at 0.1 to 5 mA from a 1.08 to 1.32 V supply, in IHP SG13G2 with sg13_lv devices. A three-current-mirror OTA with an NMOS input pair drives a PMOS pass device. A replica of the pass device feeds its current into the OTA's tail, so the tail is about 1 uA at light load and grows to about 50 uA at 5 mA and during fast load steps. At power-up a state machine trims the feedback divider against a 0.75 V reference by a successive-approximation search and then powers the comparator down. The OTA, the adaptive-bias core and the pass device are drawn, and every figure on this page that involves them comes from their extracted layouts (capacitance only). The dividers, the comparator and the logic's buffer cells are simulated from their schematics with estimated wire loads on the nets between blocks. The long load-step records come from a Verilog-A model whose parameters are taken from the extracted blocks at the same corner.
+hutch-vreg is an output-capacitorless LDO for 0.8 V at 0.1 to 5 mA from a 1.08 to 1.32 V supply, in IHP SG13G2 with sg13_lv devices. A three-current-mirror OTA with an NMOS input pair drives a PMOS pass device. A one-finger replica of the 125-finger pass device feeds its current into the OTA's tail, so the tail is 2.7 to 4.8 uA at 0.1 mA and grows to about 50 uA at 5 mA and during fast load steps. A supply monitor clamps the pass gate until the supply is up and boosts the tail while the supply ramps, so the output is regulated whenever the supply is up, however long the power-on reset lasts. At power-up a state machine trims the feedback divider against a 0.75 V reference by a successive-approximation search and then powers the comparator down. The OTA, the adaptive-bias core and the pass device are drawn, and every figure on this page that involves them comes from their extracted layouts (capacitance only). The dividers, the comparator, the supply monitor and the logic's buffer cells are simulated from their schematics with estimated wire loads on the nets between blocks. The long load-step records come from a Verilog-A model whose parameters are taken from the extracted blocks at the same corner.
 
 Ports
 -----
@@ -29,7 +29,7 @@ Ports
      - 1 MHz clock for the trim search
    * - rst_n
      - input
-     - power-on reset, low until the supply ramp has ended
+     - reset of the trim state machine, asynchronous and active low. The output stays regulated at code 16 while it is low, and a new search runs after each release
    * - done
      - output
      - high once the trim code is final
@@ -39,9 +39,9 @@ Between the analog top (ip/regulator.spice) and the state machine (rtl/sar_trim.
 Operation
 ---------
 
-In regulation, fb is 15/16 of vout at code 16 and the OTA holds it at vref. The OTA's output current is limited to its tail current. At 0.1 mA the tail is the base current of the bias core plus the replica's share, about 3 uA in all at tt. When the load rises, vout falls, the OTA pulls the pass gate down, the replica's current rises with the pass current, and the sense diode mirrors it into the tail. The replica branch is capped near 70 uA at tt (44 uA at ss, 107 uA at ff) by a limit device in series with the sense diode. The Miller capacitor (18 pF in cap_cmim) with its 2 kOhm nulling resistor sets the light-load crossover near 0.4 MHz, and the boosted tail moves the crossover with the output pole up to about 9 MHz at 5 mA.
+In regulation, fb is 15/16 of vout at code 16 and the OTA holds it at vref. The OTA's output current is limited to its tail current. At 0.1 mA the tail is the base current of the bias core plus the replica's share, 3.5 uA at tt, 2.7 uA at ss and 4.8 uA at ff (model bench). When the load rises, vout falls, the OTA pulls the pass gate down, the replica's current rises with the pass current, and the sense diode mirrors it into the tail. The replica is one finger beside the 125 of the array, but its drain sits on the sense diode rather than on vout, so the pass current is 64 to 68 times the sense current at 0.1 mA and 90 to 123 times at 5 mA. A limit device in series with the sense diode caps the sense current, whose largest value in the model bench's sweep is 74.5 uA at tt, 46.1 uA at ss and 119 uA at ff. At ss the 5 mA load already draws 40.6 uA of those 46.1 uA. The Miller capacitor (18 pF in cap_cmim) with its 2 kOhm nulling resistor sets the light-load crossover near 0.4 MHz, and the boosted tail moves the crossover with the output pole up to about 9 MHz at 5 mA.
 
-While rst_n is low the pass gate is clamped one diode drop below vin by a diode of 16 pass fingers, which limits the pass current during the supply ramp, and the trim code is 16. After rst_n rises the state machine waits 8 cycles, enables the comparator and the calibration divider for 2 cycles, and then tries each trim bit from the MSB down in 4 cycles. A bit is kept while the calibration tap (15/16 of vout) is below vref. The comparator and the calibration divider are powered down when done rises, 30 cycles after rst_n, and the code is held until the next reset. One trim step is 0.39% of fb (0.42% of vout near code 16), and the range is 0.750 to 0.853 V.
+The regulation loop does not depend on rst_n. A supply monitor (ip/supply_monitor.spice) compares 9/11 of vin with vref. Until vin passes about 0.92 V its output ready is low, and the pass gate is clamped one diode drop below vin by a diode of two pass fingers, so the pass current is about 60 times the OTA's sink current and vout rises with the supply ramp. Once ready rises the clamp is released, the divider tap moves to 11/13 of vin (ready falls again below about 0.89 V), and for as long as vin keeps rising the monitor adds about 20 uA at 0.1 V/us to the OTA tail through the boost diode, so the loop follows the ramp with vout within about 10 mV of its final value. The output is then regulated at the trim code that the state machine holds, 16 while rst_n is low, however long reset lasts. After rst_n rises the state machine waits 8 cycles, enables the comparator and the calibration divider for 2 cycles, and then tries each trim bit from the MSB down in 4 cycles. A bit is kept while the calibration tap (15/16 of vout) is below vref. The comparator and the calibration divider are powered down when done rises, 30 cycles after rst_n, and the code is held until the next reset. One trim step is 0.39% of fb (0.42% of vout near code 16), and the range is 0.750 to 0.853 V.
 
 .. list-table:: Trim sequence, counted in clock cycles after rst_n rises
    :header-rows: 1
@@ -98,43 +98,75 @@ The transistor figures below come from ``signoff run signoff/hutch_vreg.toml`` o
      - extracted core, startup
    * - calibrated_output, 10 samples
      - 0.788 to 0.812 V
-     - 0.7960 to 0.7996 V
-     - 0.7960 to 0.7999 V
-     - 0.7967 to 0.8004 V
-     - not a row
-     - 8.0 mV
+     - 0.7963 to 0.8005 V
+     - 0.7957 to 0.8001 V
+     - 0.7971 to 0.8009 V
+     - 0.7972 to 0.8011 V (not a row)
+     - 7.7 mV
      - extracted core, startup
    * - untrimmed_error, 10 samples
      - printed only
-     - -0.08 to +0.59%
-     - -0.12 to +0.57%
-     - +0.16 to +0.82%
-     - not a row
+     - -0.15 to +0.47%
+     - -0.18 to +0.45%
+     - +0.10 to +0.70%
+     - +0.12 to +0.72% (not a row)
      - none
      - extracted core, startup
    * - calibration_cycles, 10 samples
      - 40 at most
-     - 30 to 31
+     - 30
      - 26 to 31
      - 30
-     - not a row
+     - 30 to 31 (not a row)
      - 9 cycles
      - extracted core, startup
    * - startup_peak, 10 samples
      - 0.88 V at most
-     - 0.806 to 0.829 V
-     - 0.800 to 0.827 V
-     - 0.815 to 0.821 V
-     - 0.812 to 0.817 V (startup_peak_crossed)
-     - 51 mV
+     - 0.809 to 0.830 V
+     - 0.809 to 0.828 V
+     - 0.811 to 0.831 V
+     - 0.812 to 0.820 V (startup_peak_crossed)
+     - 49 mV
      - extracted core, startup
+   * - startup_fall, 10 samples (own row)
+     - 20 mV at most
+     - 8.3 to 12.0 mV
+     - 10.1 to 15.9 mV
+     - 8.5 to 11.7 mV
+     - 9.1 to 15.4 mV
+     - 4.1 mV
+     - extracted core, startup
+   * - reset_held, from 5 us after the ramp until rst_n first rises (own row)
+     - 1.5% at most
+     - 0.21%
+     - 0.17%
+     - 0.45%
+     - 0.47%
+     - 1.03 points
+     - extracted core, reset_cycle
+   * - reset_warm, through a 20 us warm reset (own row)
+     - 1.5% at most
+     - 0.23%
+     - 0.24%
+     - 0.50%
+     - 0.51%
+     - 0.99 points
+     - extracted core, reset_cycle
+   * - reset_calibrated_first and reset_calibrated_second (own rows)
+     - 0.788 to 0.812 V
+     - 0.7984 V, 0.7984 V
+     - 0.7982 V, 0.7982 V
+     - 0.8004 V, 0.8004 V
+     - 0.8006 V, 0.8006 V
+     - 10.2 mV
+     - extracted core, reset_cycle
    * - quiescent at 0.1 mA
      - 60 uA at most (tt)
-     - 14.7 uA
-     - 11.8 uA (not a row)
-     - 19.6 uA (not a row)
-     - 17.3 uA (not a row)
-     - 45.3 uA
+     - 17.0 uA
+     - 13.5 uA (not a row)
+     - 22.9 uA (not a row)
+     - 20.1 uA (not a row)
+     - 43.0 uA
      - extracted core, startup
    * - droop, 0.1 to 5 mA in 100 ns
      - 0.2 V at most
@@ -149,7 +181,7 @@ The transistor figures below come from ``signoff run signoff/hutch_vreg.toml`` o
      - 63.7 degrees
      - 69.7 degrees
      - 56.4 degrees
-     - 59.9 degrees
+     - 59.8 degrees
      - 11.4 degrees
      - extracted core, loop_gain
    * - phase_margin at 5 mA
@@ -164,9 +196,9 @@ The transistor figures below come from ``signoff run signoff/hutch_vreg.toml`` o
      - 40 dB at least
      - 48.9 dB
      - 48.2 dB
-     - 51.5 dB (47.7 dB at 1.08 V, psrr_1k_low_supply)
-     - 51.6 dB
-     - 7.7 dB
+     - 50.3 dB (46.9 dB at 1.08 V, psrr_1k_low_supply)
+     - 50.4 dB
+     - 6.9 dB
      - extracted core, psrr
    * - psrr_1m, 5 mA (stretch)
      - 20 dB at least
@@ -184,12 +216,12 @@ The transistor figures below come from ``signoff run signoff/hutch_vreg.toml`` o
      - 1.26 uA
      - 0.19 uA
      - extracted core, bias_start
-   * - bias_restart, 15 us after release from zero current (own row)
+   * - bias_restart, 13 to 14 us after a clamp on the core is released (own row)
      - 0.5 uA at least
      - 1.04 uA
      - 0.69 uA
      - 1.60 uA
-     - 1.26 uA
+     - 1.25 uA
      - 0.19 uA
      - extracted core, bias_restart
    * - model_droop, model against transistors
@@ -197,7 +229,7 @@ The transistor figures below come from ``signoff run signoff/hutch_vreg.toml`` o
      - 3.0%
      - 3.5%
      - 5.3%
-     - 5.1%
+     - 5.2%
      - 9.7 points
      - model and extracted core, model
    * - logic_bench, failures
@@ -207,7 +239,7 @@ The transistor figures below come from ``signoff run signoff/hutch_vreg.toml`` o
      - no corner
      - no corner
      - met
-     - logic (Icarus, and the model through d_cosim)
+     - logic (Icarus, and the model through d_cosim, set from the blocks at tt)
    * - logic_setup_slack, worst of slow and fast
      - 0 ns at least
      - 798.655 ns
@@ -233,7 +265,7 @@ The transistor figures below come from ``signoff run signoff/hutch_vreg.toml`` o
      - met
      - routed logic, flow
 
-The stretch PSRR at 1 MHz is not met. The loop crosses over at 7 to 10 MHz with 5 mA, so little loop gain is left at 1 MHz. The quiescent figures away from tt are single runs of the startup bench and are given for reference. The logic's rows run once at tt_1p20V_25C, which stands for no process corner: the logic bench runs in Icarus and the flow times its own slow and fast corners.
+The stretch PSRR at 1 MHz is not met. The loop crosses over at 7 to 10 MHz with 5 mA, so little loop gain is left at 1 MHz. The quiescent figures away from tt are single runs of the startup bench and are given for reference. The figures marked not a row at ff_wcs_1p32V_85C come from the startup_peak_crossed runs, which the other sampled rows share. The samples' final codes were 14 to 16 at tt, ss and ff and 14 to 15 at ff_wcs_1p32V_85C, and 15 without mismatch at every corner. The psrr_1k figures at ff are about 1 dB under the earlier run's, because the bench now drives the clamp's enable from the supply monitor, which follows vin, where before it came from a separate quiet source. The logic's rows run once at tt_1p20V_25C, which stands for no process corner: the logic bench runs in Icarus and the flow times its own slow and fast corners.
 
 Model
 -----
@@ -291,10 +323,10 @@ The model bench (``signoff sim signoff/hutch_vreg.toml model --corner NAME``, sc
      - 0.42 pF
      - 0.42 pF
    * - n_ota, gain
-     - 1.27, 480
+     - 1.27, 481
      - 1.28, 312
-     - 1.24, 193
-     - 1.23, 193
+     - 1.24, 197
+     - 1.23, 198
    * - Sink mirror: tau at i_mirror, exponent
      - 98.7 ns at 1.16 uA, 0.69
      - 124 ns at 0.77 uA, 0.71
@@ -302,19 +334,36 @@ The model bench (``signoff sim signoff/hutch_vreg.toml model --corner NAME``, sc
      - 76.0 ns at 1.91 uA, 0.68
    * - Source mirror: tau at i_mirror, exponent
      - 80.1 ns, 0.64
-     - 94.3 ns, 0.65
+     - 94.4 ns, 0.65
      - 49.6 ns, 0.57
      - 55.7 ns, 0.58
    * - Output room to vin and to vss
      - 39 mV, 51 mV
      - 33 mV, 44 mV
-     - 51 mV, 68 mV
-     - 51 mV, 66 mV
+     - 50 mV, 67 mV
+     - 50 mV, 66 mV
    * - ratio_step, r_divider
      - -0.003907, 320 kOhm
      - -0.003907, 349 kOhm
-     - -0.003906, 292 kOhm
+     - -0.003906, 291 kOhm
      - -0.003906, 352 kOhm
+   * - Sense diode: i_diode, v_diode, n_diode
+     - 60.9 uA, 0.280 V, 1.10
+     - 58.3 uA, 0.364 V, 1.10
+     - 48.0 uA, 0.172 V, 1.03
+     - 48.0 uA, 0.172 V, 1.03
+   * - Pass to sense current at 0.1 mA and at 5 mA (printed, not a parameter)
+     - 66.0, 95.1
+     - 63.9, 123
+     - 68.2, 90.2
+     - 68.2, 91.2
+   * - Tail at 0.1 mA, largest sense current (printed, not a parameter)
+     - 3.48 uA, 74.5 uA
+     - 2.70 uA, 46.1 uA
+     - 4.81 uA, 119 uA
+     - 4.46 uA, 94.8 uA
+
+A fit whose best point lies on the edge of its grid, or whose rms error in log current exceeds 0.03 for the inversion laws or 0.1 for the replica's cap, fails the model bench. The sense diode is fitted only where its voltage is 4 Ut or more, because below that its drain, tied to its gate, leaves saturation and no inversion law holds. Fast and hot this drops the lowest points of the sweep, and n_diode is 1.03 there instead of a value clipped at the grid's edge of 1.00.
 
 i_base and k_boost are the intercept and slope of a straight line through the tail against the sense current up to a fifth above its 5 mA value, so i_base lies above the base tail that the OTA has with no sense current (i_mirror in the table).
 
@@ -348,7 +397,7 @@ i_base and k_boost are the intercept and slope of a straight line through the ta
    * - ff_wcs_1p32V_85C
      - 0.1498 V
      - 0.1579 V
-     - 5.1%
+     - 5.2%
      - 0.2062 V
      - 0.2077 V
 
@@ -377,7 +426,7 @@ Trim logic
 
 rtl/sar_trim.sv is a synthesisable SystemVerilog state machine of 18 flip-flops. Its outputs change on the rising clock edge, and rst_n resets it asynchronously to code 16 with cal_en, cal_clk and done low.
 
-The logic bench (``signoff sim signoff/hutch_vreg.toml logic``, scripts/logic_bench.py) has two parts. The reset test (benches/sar_trim_reset.sv) runs in Icarus alone and fails on any unknown output from time zero, after a reset asserted at each clock edge of a search and after a short reset pulse, and checks a full search for every code (3533 checks). The searches run the state machine in Icarus through d_cosim around the regulator model in ngspice, with the comparator as an XSPICE latch on the calibration tap against vref, at the 68 loop offsets described above and with the model's default parameters, which are round values near the typical corner's. Each search is judged against the model's own output at every code, read in one DC run, and must end within one code of the nearest, with done at cycle 30, cal_en low after done and the code held. The bench printed 0 failures in the run of 2026-12-21, and 101 with the planted fault sar_keep, which keeps a trial bit while the tap is above vref.
+The logic bench (``signoff sim signoff/hutch_vreg.toml logic``, scripts/logic_bench.py) has two parts. The reset test (benches/sar_trim_reset.sv) runs in Icarus alone and fails on any unknown output from time zero, after a reset asserted at each clock edge of a search and after a short reset pulse, and checks a full search for every code (3533 checks). The searches run the state machine in Icarus through d_cosim around the regulator model in ngspice, with the comparator as an XSPICE latch on the calibration tap against vref, at the 68 loop offsets described above. The bench sets the model itself before the searches: signoff gives it the header and the netlists of the typical corner, and it runs the model bench's characterisation of the blocks on them and writes the card that every search loads. A characterisation that fails, or a fit that is clipped, fails the bench without a figure. Each search is judged against the model's own output at every code, read in one DC run, and must end within one code of the nearest, with done at cycle 30, cal_en low after done and the code held. The bench printed 0 failures in the run of 2026-12-21, and 101 with the planted fault sar_keep, which keeps a trial bit while the tap is above vref.
 
 The logic is taken through the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform ihp-sg13g2) by flow/run_flow.sh at a 1 MHz clock, timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners of sg13g2_stdcell with a 5% derate. The flow bench runs the flow in its own folder and reads its reports. flow/README.rst gives the settings.
 
@@ -402,7 +451,7 @@ The routed logic has 1640 um2 of cells in a 70 by 70 um core. The flow's ``make 
 Stability
 ---------
 
-The adaptive tail moves the crossover with the load, so the loop gain is swept over the load range by ``make margins`` (loop_gain bench at 0.1, 0.3, 1, 2 and 5 mA, extracted core, run on 2026-12-21). The margin rises with the load at every corner, and the lowest is at 0.1 mA at ff.
+The adaptive tail moves the crossover with the load, so the loop gain is swept over the load range by ``make margins`` (loop_gain bench at 0.1, 0.3, 1, 2 and 5 mA, extracted core, run on 2026-12-21). The margin rises with the load up to 2 mA at every corner and on to 5 mA at ss and ff, but at tt it falls from 89.0 degrees at 2 mA to 84.3 degrees at 5 mA. The lowest is at 0.1 mA at ff. These figures were run again after the supply monitor was added and did not change.
 
 .. list-table:: Phase margin in degrees (crossover in MHz)
    :header-rows: 1
@@ -418,7 +467,7 @@ The adaptive tail moves the crossover with the load, so the loop gain is swept o
    * - 0.3 mA
      - 71.5 (0.79)
      - 76.6 (0.70)
-     - 65.4 (0.89)
+     - 65.3 (0.90)
    * - 1 mA
      - 81.7 (1.90)
      - 86.8 (1.72)
@@ -530,16 +579,55 @@ The sum is within the specification's 1.5% with room for the OTA's offset drift 
 Start-up
 --------
 
-During the 10 us supply ramp the clamp limits the pass current to a few times the OTA's sink current, so vout rises only part of the way and is not regulated until rst_n rises. Without mismatch it reaches 0.54 V at tt, 0.80 V at ss and 0.31 V at ff during the ramp, and it falls back somewhat before the ramp ends (to 0.36 V at tt). When rst_n rises the clamp is released, and the OTA, whose gate starts close to its working point, brings vout to 0.8 V within about 3 us, well ahead of the first comparison 13 cycles later. The peak over the whole start-up without mismatch is 0.807 V at tt and 0.818 V at ff.
+Until the supply monitor's ready rises, the pass gate is clamped one diode drop below vin by two pass fingers. The OTA pulls the gate down while vout is below its target, and the clamp then passes about 60 times the OTA's sink current, more than the 0.1 mA load, so vout rises with the supply ramp and stays below it by the pass device's drop. On the 10 us ramp ready rises at 0.94 to 0.95 V of vin, the static threshold of about 0.92 V plus the comparator's delay (7.2 us into the ramp at ff, 7.8 us at tt and 8.8 us at ss, in scratch runs of the whole circuit). The clamp is then released and the supply-ramp boost adds about 20 uA to the OTA tail for the rest of the ramp. In the same scratch runs vout runs 7 to 10 mV above its final value until the ramp ends and settles within about 1 us. Without mismatch the peak is 0.811 V at tt, 0.814 V at ss, 0.812 V at ff and 0.817 V at ff_wcs_1p32V_85C, and the largest fall below the running maximum before the first comparison is 10.1, 13.8, 10.2 and 14.2 mV (startup bench, extracted core, the run of the Results section). The figures with mismatch are in the Results table.
+
+The state machine does not touch the loop. While rst_n is low it holds code 16, and the output is regulated there for as long as reset lasts. The reset_cycle bench shows this at every corner: rst_n is held until 50 us after the ramp, the search runs, and once calibrated rst_n is taken low for 20 us and released again, so a second search runs.
+
+.. list-table:: reset_cycle bench, extracted core, no mismatch, 0.1 mA (the run of the Results section)
+   :header-rows: 1
+
+   * - Figure
+     - tt_1p20V_25C
+     - ss_1p08V_m20C
+     - ff_1p32V_85C
+     - ff_wcs_1p32V_85C
+   * - Largest distance from 0.8 V, 15 to 60.25 us, rst_n held
+     - 0.21%
+     - 0.17%
+     - 0.45%
+     - 0.47%
+   * - Largest distance from 0.8 V during the warm reset
+     - 0.23%
+     - 0.24%
+     - 0.50%
+     - 0.51%
+   * - Output after the first search
+     - 0.7984 V
+     - 0.7982 V
+     - 0.8004 V
+     - 0.8006 V
+   * - Output after the second search
+     - 0.7984 V
+     - 0.7982 V
+     - 0.8004 V
+     - 0.8006 V
+
+While reset is held the output sits at its code-16 value, which differs from 0.8 V by the untrimmed error. During the warm reset the code returns to 16 at once, and the output moves by the trim step between the calibrated code (15 at every corner here) and code 16, about 3.2 mV. The two calibrated outputs agree to 0.1 mV, so the second search ends on the same code as the first. Each calibrated figure is read over 2 us from 0.5 us after done rises, so a search that does not end leaves its figure unprinted and fails its row.
 
 .. figure:: startup_tt.png
 
    Start-up and calibration at tt_1p20V_25C, 0.1 mA, extracted core. Generated by ``scripts/plot_startup.py`` (``make plots``) from the startup bench record.
 
+.. figure:: reset_cycle_tt.png
+
+   Held reset, search, warm reset and second search at tt_1p20V_25C, 0.1 mA, extracted core. Generated by ``scripts/plot_startup.py`` (``make plots``) from the reset_cycle bench record. The dips during each search are the trial codes.
+
+The bias core's own start-up from a clamped zero-current state with the supply up is the bias_restart row. A bench NMOS holds nbias at 0 V through the operating point and is released with a 5 ns edge. The healthy core reaches 0.5 uA within 4 ns of the release at every corner. With its start-up branch left unconnected (the planted fault startup_branch_held_off) the core stays off at ss (under 0.001 uA at the read) and the row fails there. At tt and ff the faulted core still starts, from the off-current of its four ratio units at zero gate voltage (0.8 nA at tt and 30 nA at ff, read from the operating point of the held state), which the PMOS mirror returns into nbias. It reaches 0.5 uA 9.2 us after the release at tt and 0.43 us after it at ff, so the row reads 1.04 and 1.57 uA and passes. These two figures come from scratch runs of the bias_restart deck on a copy of the project with the fault applied, not from a signoff run.
+
 Supply current
 --------------
 
-At 0.1 mA and tt the regulator draws 14.7 uA besides the load, with the comparator and the calibration divider off (startup bench, extracted core). The feedback divider takes 2.5 uA, the bias core and its replica limit stack about 3 uA, the OTA about 7.5 uA with the replica share of its tail, and the replica branch about 1.5 uA.
+At 0.1 mA and tt the regulator draws 17.0 uA besides the load, with the comparator and the calibration divider off (startup bench, extracted core). The feedback divider takes 2.5 uA, the bias core and its replica limit stack about 3 uA, the OTA about 7.5 uA with the replica share of its tail, the replica branch about 1.5 uA, and the supply monitor 2.3 uA (its divider 0.9 uA, its comparator tail about 1 uA, and its pull-ups). The supply-ramp boost draws nothing once the supply is flat. A weak pull-up drains the leakage of its NMOS mirror, which would otherwise add several microamps to the OTA tail when fast and hot.
 
 Curves
 ------
@@ -565,7 +653,7 @@ The curves below are drawn by scripts/plot_datasheet.py (``make curves``) from t
 Layout
 ------
 
-The OTA, the adaptive-bias core and the pass device are drawn by ``scripts/draw_core.py`` (``make layout``) from the kit's own PCells, one device at a time, placed and wired by the script. Each block has its own configuration of kind analog (signoff/ota.toml, signoff/adaptive_bias.toml and signoff/pass_device.toml), which checks DRC, LVS and extraction and holds one row on that block alone. All three ended in SIGNOFF PASS on 2026-12-21.
+The OTA, the adaptive-bias core and the pass device are drawn by ``scripts/draw_core.py`` (``make layout``) from the kit's own PCells, one device at a time, placed and wired by the script. Each block has its own configuration of kind analog (signoff/ota.toml, signoff/adaptive_bias.toml and signoff/pass_device.toml), which checks DRC, LVS and extraction and holds one row on that block alone. All three ended in SIGNOFF PASS on 2026-12-21, the OTA again after its clamp was cut from 16 fingers to two. The supply monitor is not drawn yet and is simulated from its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -575,8 +663,8 @@ The OTA, the adaptive-bias core and the pass device are drawn by ``scripts/draw_
      - Matching
      - Own row (tt / ss / ff, extracted)
    * - ota
-     - 72.3 x 60.9 um, 359 fF of wiring
-     - input pair common-centroid with dummies, PMOS loads and mirrors interdigitated in two mirrored rows, boost tail units interleaved with the sense diode units in one array
+     - 72.3 x 60.9 um, 342 fF of wiring
+     - input pair common-centroid with dummies, PMOS loads and mirrors interdigitated in two mirrored rows, boost tail units interleaved with the sense diode units in one array, the reset clamp of two fingers and a dummy beside the hold switch
      - DC gain into the pass gate at 5 mA, 42 dB at least: 47.3 / 48.6 / 45.3 dB
    * - adaptive_bias
      - 70.3 x 44.7 um, 312 fF of wiring
@@ -604,4 +692,4 @@ The regulator's benches simulate Magic's extraction of each block with its paral
 Open items
 ----------
 
-Two items stand in signoff/pending. The stretch row psrr_1m is unmet by 7.8 dB at ss, because the loop crosses over at 7 to 10 MHz with 5 mA and leaves little gain at 1 MHz. The planted fault startup_branch (the bias core's start-up branch left unconnected) is not caught by bias_startup, because on the extracted layout the bias core starts from its own wiring capacitance during the 10 us ramp at every corner. It stays listed as a miss. The same patch is planted a second time as startup_branch_held_off against the row bias_restart, where the core is held at zero current with the supply up and then released. Without the start-up branch the core stays off at ss (0.0002 uA), so that entry catches the fault. Leakage still starts the faulted core at tt and ff. The other planted faults are caught: boost_mirror by droop, replica_via by LVS of the pass device, core_ratio by bias_startup and sar_keep by logic_bench.
+Two items stand in signoff/pending. The stretch row psrr_1m is unmet by 7.8 dB at ss, because the loop crosses over at 7 to 10 MHz with 5 mA and leaves little gain at 1 MHz. The planted fault startup_branch (the bias core's start-up branch left unconnected) is not caught by bias_startup, because on the extracted layout the bias core starts from its own wiring capacitance during the 10 us ramp at every corner. It stays listed as a miss. The same patch is planted a second time as startup_branch_held_off against the row bias_restart, where a bench clamp holds the core at zero current through the operating point with the supply up and is then released. Without the start-up branch the core stays off at ss (under 0.001 uA), so that entry catches the fault there. At tt and ff the off-current of the core's ratio units starts the faulted core within the run (section Start-up), so the fault is caught at ss only. The other planted faults are caught: boost_mirror by droop, replica_via by LVS of the pass device, core_ratio by bias_startup and sar_keep by logic_bench.

@@ -47,6 +47,37 @@ Regulation loop
      - The light-load crossover (0.51 MHz) sat near the output pole.
      - Cc is 18 pF (four 4.5 pF plates, each under the kit's largest MIM area), which gives 56.6 degrees there with no change in droop.
 
+Start-up and reset
+------------------
+
+The runs below are scratch runs of the whole circuit on the extracted core with the supply ramped in 10 us, rst_n held low and the trim code at 16, at the three corners and ff_wcs_1p32V_85C, unless a bench is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - vout sank while rst_n was held with the supply up, at 0.066 / 0.097 / 0.011 V/us at tt / ss / ff, and fell back by 70 to 200 mV during the ramp.
+     - The clamp released on rst_n. Through its 16-finger diode the pass current was about 8 times the OTA sink current, 54 to 95 uA, below the 0.1 mA load. The startup bench released rst_n 0.25 us after the ramp, which hid it.
+     - The clamp is released by the regulator's own ready signal from a new block, supply_monitor, and rst_n reaches only the state machine.
+   * - With the clamp released at 0.97 V of supply by an ideal switch, vout ran 50 to 65 mV above 0.8 V for the rest of the ramp (peak 0.853 / 0.854 / 0.850 / 0.865 V) and fell back as the ramp ended.
+     - A ramp of 0.12 V/us needs about 2.4 uA into the pass gate and the 18 pF Miller capacitor, close to the whole light-load tail of about 3 uA, so the OTA needs a large input error to follow vin. The same was seen with the clamp held through the ramp, and with the pass device held off until the supply was up (vout then rose at 0.17 V/us from 0 V and reached 0.8 V only after 15 us at ss).
+     - supply_monitor adds a supply-ramp boost of the tail: 3 pF on vin into an NMOS diode, through two 1:8 mirrors into the OTA's boost diode, about 20 uA while the supply rises at 0.1 V/us and none once it is flat. vout now runs 7 to 10 mV high during the ramp.
+   * - With the boost active before ready, vout followed vin up to 0.847 V at ss before the loop woke up.
+     - The boosted sink current pulled the gate far below vin through the clamp while the input pair still had no headroom.
+     - The boost mirror is switched by ready. The clamp diode is two pass fingers instead of 16, so that before ready the pass current is about 60 times the sink current, above the load, and vout rises with the ramp without falling back.
+   * - In the first cut of supply_monitor ready was high for about 1 us at 0.6 V of supply (tt), and vout followed vin to 0.848 V.
+     - Early in the ramp the comparator's first stage has no headroom, and its second-stage PMOS (2u/0.5u) was weaker than the 1 uA sink that the bias core had just started.
+     - The second-stage PMOS is 8u/0.13u, and a weak pull-up holds ready low while the bias core is off.
+   * - The supply current at ff_1p32V_85C rose by 6.7 uA with supply_monitor in place, 4 uA more than its divider and comparator draw.
+     - The leakage of the 8-unit NMOS mirror at 85 C, multiplied by 8 in the PMOS mirror, reached the boost diode and raised the OTA tail.
+     - A weak PMOS pull-up (0.15u/4u) on the PMOS mirror's diode drains the leakage. The boost needs about 0.3 uA into that diode before it starts, against the 2.6 uA that a 0.1 V/us ramp gives.
+   * - With the start-up device cut, the core in the bias_restart bench still reached 1.038 uA at tt and 1.575 uA at ff, so the row caught that fault at ss only.
+     - The bench started with uic and five node voltages set, so every other node and every capacitor to vin started at 0 V, a supply step with no rise time.
+     - The held state is reached through an operating point, with a 2u/0.13u NMOS clamp on nbias driven through 1 kOhm and released with a 5 ns edge. The fault is still caught at ss only. Without its start-up branch the core restarts from the off-current of its four ratio units (0.8 nA at tt, 30 nA at ff), which the PMOS mirror returns into nbias, and it reaches 0.5 uA 9.2 us after release at tt, 0.43 us at ff and about 450 us at ss. The fault stays a listed miss of bias_startup.
+
 Dividers and comparator
 -----------------------
 
@@ -186,3 +217,9 @@ Model
    * - The pass current of the model was 5 to 14% high above 7 mA with vout under 0.7 V.
      - The inversion law had no mobility reduction, and the Early voltage was read between 0.8 and 0.7 V only.
      - A mobility-reduction term, and the Early voltage read between 0.8 and 0.65 V, the range of the droop.
+   * - The sense diode's fit at ff_1p32V_85C and ff_wcs_1p32V_85C ended on n_diode = 1.00, the edge of its grid, and the bench accepted it. Its rms error was computed and never checked.
+     - Fast and hot, 0.3 uA puts about 26 mV (under 1 Ut) on the diode, whose drain is its gate, so the lowest points of the sweep are out of saturation and read a local n of 0.63. A grid opened below 1 only moved the fit to n = 0.94 with an rms error of 0.040, over the bound.
+     - The diode is fitted where its voltage is 4 Ut or more, which gives n_diode = 1.03 inside the grid, and any fit that ends on a grid edge or whose rms error exceeds its bound now fails the model bench.
+   * - The logic bench's searches ran on the model's Verilog-A defaults.
+     - The bench was given no netlist, so it had no blocks to characterise.
+     - signoff gives a bench that lists its cells the header and netlists of the typical corner even with no_corners, so the logic bench lists the five blocks that the characterisation decks use and sets its own card.

@@ -109,3 +109,53 @@ The first cut was simulated again at the crossings of the specification's ranges
      - minor
      - The preamp's input-referred noise is estimated from .noise, and the calibration's error budget (trim step, offset from mismatch, noise) is given in the datasheet as an estimate.
      - ``make comparator-budget`` (comparator_noise bench), datasheet section Calibration accuracy
+
+Review of the drawn core's records
+----------------------------------
+
+The records of a clean CI run of the drawn core (every corner, 10 samples where a row asks for them) were read against what each row claims. The findings below were mended in the circuit, the benches and the scripts, and no limit was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 32 15
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F5
+     - Start-up not monotonic. While rst_n was low vout rose under the gate clamp and fell back, by 182 to 201 mV at tt, 70 to 83 mV at ss and 84 to 198 mV at ff and ff_wcs.
+     - serious
+     - The clamp is two pass fingers, so the pass current exceeds the load before the supply is ready, the clamp is released by the supply monitor's ready signal rather than rst_n, and a supply-ramp boost of the OTA tail keeps vout within about 10 mV of 0.8 V for the rest of the ramp.
+     - startup bench, own row startup_fall (20 mV at most, 10 samples at tt, ss, ff and ff_wcs), rows startup_peak and startup_peak_crossed
+   * - F9
+     - With the supply up and rst_n low the clamp passed 68 / 54 / 95 uA at tt / ss / ff against the 0.1 mA load, so vout fell for as long as reset lasted. Only the bench's early release of rst_n bounded the fall.
+     - serious
+     - rst_n reaches only the state machine. supply_monitor compares 9/11 of vin (11/13 once ready) with vref and releases the clamp once the supply passes about 0.92 V, whatever rst_n does.
+     - reset_cycle bench (rst_n held 50 us past the ramp, then a warm reset of 20 us), own rows reset_held, reset_warm, reset_calibrated_first and reset_calibrated_second at every corner
+   * - F10
+     - The startup figures could not show that the search ran. A record with vout frozen at its code-16 value read 4 cycles and passed, and a record flat from before reset read 0 cycles.
+     - serious
+     - The startup bench records done and trim[4:0]. scripts/startup_figures.py fails unless done rises exactly once after reset, cal_clk strobes exactly five times, the trim code moves during the search and vout settles after reset, and it prints the final code and the start-up fall.
+     - tests/test_startup_figures.py (dead trim bus, flat record, done twice or never, four or six strobes, a known final code, known dips in both orders), and every startup run in CI
+   * - F11
+     - bias_restart started with uic and five nodes set, a supply step with no rise time. With the start-up device cut the core still reached 1.038 uA at tt and 1.575 uA at ff, and the datasheet's claim that leakage starts it there had no record.
+     - serious
+     - The held state is reached through an operating point, with a bench clamp on nbias released by a source with a 5 ns edge. The fault startup_branch_held_off is caught at ss only. At tt and ff the faulted core restarts from the off-current of its ratio units, which the records of the clamp runs show (datasheet, section Start-up).
+     - bias_restart bench, own row bias_restart, fault startup_branch_held_off
+   * - F12
+     - The logic bench ran its searches on the model's Verilog-A defaults, numbers typed in rather than taken from the blocks.
+     - serious
+     - The logic bench characterises the blocks at tt itself through the header and netlist that signoff gives it, and sets the model from that card.
+     - logic bench, row logic_bench, fault sar_keep
+   * - F13
+     - The model bench accepted clipped fits. At ff and ff_wcs n_diode was exactly 1.00, the edge of its grid, and the rms error of a fit was never checked.
+     - minor
+     - A fit whose best point lies on its grid's edge, or whose rms error is over its stated bound, fails the model bench.
+     - tests/test_model_bench.py, model bench at every corner
+   * - F14
+     - Figures that the records contradicted: a 1:125 replica (the effective ratio is 64 to 68 at 0.1 mA and 90 to 124 at 5 mA), a light-load tail of about 1 uA (3.5 / 2.7 / 4.8 uA), a replica cap near 60 uA or of 70 / 44 / 107 uA (the largest sense current is 74.5 / 46.1 / 119 uA), and a margin that rises with the load at every corner (at tt it falls from 89.0 degrees at 2 mA to 84.3 degrees at 5 mA).
+     - minor
+     - The figures were corrected in the datasheet, the README and the netlist comments from the named runs.
+     - model bench (replica ratio, tail and cap at each corner), ``make margins``

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plot a startup bench record (vin, vout and the calibration strobe) for the datasheet."""
+"""Plot a startup or reset_cycle bench record (vout with vin where recorded, and the logic signals) for the datasheet."""
 
 import argparse
 import sys
@@ -21,13 +21,17 @@ def main(argv=None):
     try:
         record = read_record(args.record)
         time = [t * 1e6 for t in record["time"]]
-        vout, vin, strobe = column(record, "vout"), column(record, "vin"), column(record, "cal_clk")
+        vout = column(record, "vout")
+        signals = [name for name in ("rst_n", "cal_clk", "done") if f"v({name})" in record]
+        if not signals:
+            raise BadRecord("the record holds none of rst_n, cal_clk and done")
     except (BadRecord, OSError) as error:
         print(f"plot_startup: {error}", file=sys.stderr)
         return 1
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True, height_ratios=[3, 1])
-    top.plot(time, vin, label="vin", color="0.6")
+    if "v(vin)" in record:
+        top.plot(time, column(record, "vin"), label="vin", color="0.6")
     top.plot(time, vout, label="vout", color="C0")
     top.axhline(0.88, color="C3", linestyle=":", linewidth=0.8)
     top.set_ylabel("V")
@@ -35,8 +39,10 @@ def main(argv=None):
     top.grid(alpha=0.3)
     if args.title:
         top.set_title(args.title, fontsize=9)
-    bottom.plot(time, strobe, color="C2")
-    bottom.set_ylabel("cal_clk (V)")
+    for index, name in enumerate(signals):
+        bottom.plot(time, column(record, name), label=name, color=f"C{index + 2}")
+    bottom.set_ylabel("V")
+    bottom.legend(loc="upper left", fontsize=7)
     bottom.set_xlabel("time (us)")
     bottom.grid(alpha=0.3)
     figure.tight_layout()

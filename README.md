@@ -1,6 +1,6 @@
 # hutch-vreg
 
-hutch-vreg is an output-capacitorless low-dropout regulator for the always-on domain of a wearable sensor hub, built in IHP SG13G2 with sg13_lv devices only. It delivers 0.8 V at 0.1 to 5 mA from a 1.08 to 1.32 V supply into an on-chip load of 500 pF, and trims its own output at power-up against a 0.75 V reference. A three-current-mirror OTA with an NMOS input pair drives a PMOS pass device. A 1:125 replica of the pass device feeds its current back into the OTA tail (adaptive current-boost bias), so the tail is a few microamps at light load and grows with the load and during fast steps. While the power-on reset is low, the pass gate is clamped one diode drop below the supply, which limits the pass current during the supply ramp. A state machine trims the feedback divider by a successive-approximation search at start-up, then powers the comparator down.
+hutch-vreg is an output-capacitorless low-dropout regulator for the always-on domain of a wearable sensor hub, built in IHP SG13G2 with sg13_lv devices only. It delivers 0.8 V at 0.1 to 5 mA from a 1.08 to 1.32 V supply into an on-chip load of 500 pF, and trims its own output at power-up against a 0.75 V reference. A three-current-mirror OTA with an NMOS input pair drives a PMOS pass device. A one-finger replica of the 125-finger pass device feeds its current back into the OTA tail (adaptive current-boost bias), so the tail is a few microamps at light load and grows with the load and during fast steps. Until a supply monitor finds the supply above about 0.92 V, the pass gate is clamped one diode drop below the supply, and while the supply ramps the monitor adds a boost to the OTA tail, so the output rises with the ramp and never falls back. The output is regulated whenever the supply is up, however long the power-on reset lasts. A state machine trims the feedback divider by a successive-approximation search at start-up, then powers the comparator down.
 
 ## Block diagram
 
@@ -9,14 +9,16 @@ hutch-vreg is an output-capacitorless low-dropout regulator for the always-on do
       │              │                      │                        │
  adaptive_bias      ota                 pass_device                  │
  (base current,  (3 mirrors, NMOS    ┌─► PMOS array ──────────────┬──┴─ vout ─► load
-  start-up,       pair, base tail,   │   1:125 replica ─ sense ─┐ │    (500 pF cap_cmim
+  start-up,       pair, base tail,   │   replica finger ─ sense ┐ │    (500 pF cap_cmim
   replica limit)  sense diode and    │   Cc + Rc to vout        │ │     + current source)
       │           boost tail, gate   │                          │ │
       │           clamp on en)       │                          │ │
       │  nbias ──►  │  out ── gate ──┘                          │ │
       │  nboost ◄─► │ ◄── fb                                    │ │
       └◄────────────┼──────────── sense (replica current) ◄─────┘ │
-                    │ ◄── vref (0.75 V), en ◄── rst_n             │
+                    │ ◄── vref (0.75 V), en ◄── ready             │
+ supply_monitor ─► ready, and a tail boost into nboost            │
+ (vin divider against vref,       while vin ramps)                │
         feedback_divider ◄── trim[4:0] ◄──┐                       │
         (16 rppd units, 32 fine taps,     │                       │
          transmission-gate tree) ─► fb    │                       │
@@ -28,27 +30,31 @@ hutch-vreg is an output-capacitorless low-dropout regulator for the always-on do
 
 ## Results
 
-Every figure below comes from `signoff run signoff/hutch_vreg.toml` on 2026-12-21, the run that `make check` makes. The OTA, the adaptive-bias core and the pass device are simulated from their extracted layouts (capacitance only), and the dividers, the comparator and the logic's buffer cells from their schematics, with estimated wire loads on the nets between blocks. signoff's own table marks every row "schematic" because those blocks have no layout. The typical column is tt_1p20V_25C. The worst is over tt_1p20V_25C, ss_1p08V_m20C and ff_1p32V_85C, and ff_wcs_1p32V_85C (fast MOS against wcs passives) where a row runs there. Rows with samples use 10 fixed-seed mismatch samples at each corner. The datasheet has every corner, the crossings, the margins over load and the calibration's error budget.
+Every figure below comes from `signoff run signoff/hutch_vreg.toml` on 2026-12-21, the run that `make check` makes. The OTA, the adaptive-bias core and the pass device are simulated from their extracted layouts (capacitance only), and the dividers, the comparator, the supply monitor and the logic's buffer cells from their schematics, with estimated wire loads on the nets between blocks. signoff's own table marks every row "schematic" because those blocks have no layout. The typical column is tt_1p20V_25C. The worst is over tt_1p20V_25C, ss_1p08V_m20C and ff_1p32V_85C, and ff_wcs_1p32V_85C (fast MOS against wcs passives) where a row runs there. Rows with samples use 10 fixed-seed mismatch samples at each corner. The datasheet has every corner, the crossings, the margins over load and the calibration's error budget.
 
 | Row | Limit | Typical | Worst | Bench | Source |
 |---|---|---|---|---|---|
 | function_typical | 0.788 to 0.812 V | 0.7983 V | (typical only) | startup | extracted core |
 | function_corners | 0.788 to 0.812 V | 0.7983 V | 0.7981 V (ss) | startup | extracted core |
-| calibrated_output | 0.788 to 0.812 V | 0.7960 to 0.7996 V | 0.7960 V (ss) | startup, samples | extracted core |
-| untrimmed_error | printed | -0.08 to +0.59% | +0.82% (ff) | startup, samples | extracted core |
+| calibrated_output | 0.788 to 0.812 V | 0.7963 to 0.8005 V | 0.7957 V (ss) | startup, samples | extracted core |
+| untrimmed_error | printed | -0.15 to +0.47% | +0.70% (ff) | startup, samples | extracted core |
 | droop | 0.2 V at most | 0.135 V | 0.160 V (ff) | load_step | extracted core |
 | phase_margin | 45 deg at least | 63.7 deg (0.1 mA), 84.3 deg (5 mA) | 56.4 deg (ff, 0.1 mA) | loop_gain | extracted core |
-| quiescent | 60 uA at most | 14.7 uA | (typical only) | startup | extracted core |
+| quiescent | 60 uA at most | 17.0 uA | (typical only) | startup | extracted core |
 | psrr_1k | 40 dB at least | 48.9 dB | 48.2 dB (ss) | psrr | extracted core |
-| psrr_1k_low_supply (own row) | 40 dB at least | | 47.7 dB (ff at 1.08 V) | psrr | extracted core |
-| calibration_cycles | 40 at most | 30 to 31 | 31 | startup, samples | extracted core |
-| startup_peak | 0.88 V at most | 0.806 to 0.829 V | 0.829 V (tt) | startup, samples | extracted core |
-| startup_peak_crossed (own row) | 0.88 V at most | | 0.817 V (ff_wcs) | startup, samples | extracted core |
+| psrr_1k_low_supply (own row) | 40 dB at least | | 46.9 dB (ff at 1.08 V) | psrr | extracted core |
+| calibration_cycles | 40 at most | 30 | 31 | startup, samples | extracted core |
+| startup_peak | 0.88 V at most | 0.809 to 0.830 V | 0.831 V (ff) | startup, samples | extracted core |
+| startup_peak_crossed (own row) | 0.88 V at most | | 0.820 V (ff_wcs) | startup, samples | extracted core |
+| startup_fall (own row) | 20 mV at most | 8.3 to 12.0 mV | 15.9 mV (ss) | startup, samples | extracted core |
+| reset_held (own row) | 1.5% at most | 0.21% | 0.47% (ff_wcs) | reset_cycle | extracted core |
+| reset_warm (own row) | 1.5% at most | 0.23% | 0.51% (ff_wcs) | reset_cycle | extracted core |
+| reset_calibrated_first, reset_calibrated_second (own rows) | 0.788 to 0.812 V | 0.7984 V | 0.7982 V (ss) | reset_cycle | extracted core |
 | model_droop | 15% at most | 3.0% | 5.3% (ff) | model | model against extracted core |
 | psrr_1m (stretch) | 20 dB at least | 14.3 dB | 12.2 dB (ss), unmet | psrr | extracted core |
 | bias_startup | 0.5 uA at least | 1.04 uA | 0.69 uA (ss) | bias_start | extracted core |
 | bias_restart (own row) | 0.5 uA at least | 1.04 uA | 0.69 uA (ss) | bias_restart | extracted core |
-| logic_bench | 0 failures | 0 | (no corner) | logic | logic in Icarus, with the model through d_cosim |
+| logic_bench | 0 failures | 0 | (no corner) | logic | logic in Icarus, with the model set from the blocks at tt through d_cosim |
 | logic_setup_slack | 0 ns at least | 798.655 ns | (worst of slow and fast) | flow | routed logic |
 | logic_hold_slack | 0 ns at least | 0.178 ns | (worst of slow and fast) | flow | routed logic |
 | logic_route_violations | 0 at most | 0 | (no corner) | flow | routed logic |
@@ -73,7 +79,7 @@ The project needs the tools of the machine image: ngspice 45 with the IHP SG13G2
 | `make check` | builds everything from source (the model, the logic, synthesis, the dividers, the three layouts and their extraction), runs the project's own tests, signs off the three drawn blocks and then the regulator (`signoff run` on each configuration in `signoff/`), and prints the open items; `.ci/run` installs the packages and calls it |
 | `make layout` | draws the OTA, the bias core and the pass device into `build/gds` (`make layout-png` also redraws their pictures in `doc/`) |
 | `make crossings`, `make margins`, `make comparator-budget` | runs outside CI, recorded in the datasheet: each block's shortest bench at the crossings of the specification's ranges, the loop gain from 0.1 to 5 mA, and the comparator's noise and offset |
-| `make plots` | runs the startup bench at the typical corner and redraws `doc/startup_tt.png` |
+| `make plots` | runs the startup and reset_cycle benches at the typical corner and redraws `doc/startup_tt.png` and `doc/reset_cycle_tt.png` |
 | `make curves` | runs the load_step, loop_gain, psrr and model benches and the trim sweep at the typical corner and redraws the datasheet's curves |
 | `make model-records` | runs the model bench at the typical corner, then the long load-step records and the calibration over the whole trim range on the model, and writes `doc/model_records.rst` |
 | `make flow` | takes the trim logic through the stock OpenROAD flow into `build/flow` and prints its slacks and violations (CI runs it inside the flow bench) |
@@ -82,11 +88,11 @@ The project needs the tools of the machine image: ngspice 45 with the IHP SG13G2
 
 | Path | Contents |
 |---|---|
-| `ip/` | one SPICE subcircuit a block, and `regulator.spice`, the analog top with estimated wire loads |
+| `ip/` | one SPICE subcircuit a block (ota, adaptive_bias, pass_device, supply_monitor, feedback_divider, cal_divider, comparator), and `regulator.spice`, the analog top with estimated wire loads |
 | `rtl/sar_trim.sv` | the start-up trim state machine |
 | `model/regulator.va` | the regulator's Verilog-A model, compiled by OpenVAF |
 | `flow/` | the OpenROAD flow script of the trim logic, its configuration, constraints and notes |
-| `benches/` | ngspice decks: startup, load_step, loop_gain, psrr, bias_start, bias_restart and comparator_noise for the regulator, ota_gain, bias_core and pass_ratio for the drawn blocks alone, with `fixtures.spice` (the 500 pF load and the idle trim code), `logic_io.spice`, which runs the state machine through d_cosim and Icarus behind kit standard cells, `sar_trim_reset.sv`, the Icarus reset test, `model/`, the model bench's characterisation decks and the long records' deck, `trim_sweep.sp`, and `crossings.toml` and `curves.toml`, the configurations run by `make crossings` and `make curves` |
+| `benches/` | ngspice decks: startup, reset_cycle, load_step, loop_gain, psrr, bias_start, bias_restart and comparator_noise for the regulator, ota_gain, bias_core and pass_ratio for the drawn blocks alone, with `fixtures.spice` (the 500 pF load and the idle trim code), `logic_io.spice`, which runs the state machine through d_cosim and Icarus behind kit standard cells, `sar_trim_reset.sv`, the Icarus reset test, `model/`, the model bench's characterisation decks and the long records' deck, `trim_sweep.sp`, and `crossings.toml` and `curves.toml`, the configurations run by `make crossings` and `make curves` |
 | `scripts/` | `draw_core.py`, the layout script of the three drawn blocks, `merge_fingers.py`, which folds the parallel fingers of an extracted netlist into one instance, the divider netlist generator (`ip/feedback_divider.spice` and `ip/cal_divider.spice` are its output, checked by `make check`), the startup bench's waveform figures, the model bench, the long records, the logic bench, the flow's figures and the datasheet plots |
 | `tests/` | tests of the project's own measurement and netlist code, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the locked limits, the regulator's configuration, one configuration of kind analog for each drawn block, and the list of open items |
