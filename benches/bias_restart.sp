@@ -24,7 +24,7 @@ cw_sense sense 0 20f
 cw_nbias nbias 0 30f
 cw_nboost nboost 0 20f
 
-* en high, as the supply-good signal is whenever the supply is up
+* pass gate clamp released, as the supply monitor's ready is whenever the supply is up
 ren vin en 1k
 
 * feedback at code 16 and the output load

@@ -147,15 +147,15 @@ The records of a clean CI run of the drawn core (every corner, 10 samples where 
    * - F12
      - The logic bench ran its searches on the model's Verilog-A defaults, numbers typed in rather than taken from the blocks.
      - serious
-     - The logic bench characterises the blocks at tt itself through the header and netlist that signoff gives it, and sets the model from that card.
+     - The logic bench lists the five blocks that its characterisation uses, so signoff gives it the typical corner's header and netlists although it has no corners. It runs the model bench's characterisation on them, writes the card that its searches load, and fails without a figure when the characterisation fails.
      - logic bench, row logic_bench, fault sar_keep
    * - F13
      - The model bench accepted clipped fits. At ff and ff_wcs n_diode was exactly 1.00, the edge of its grid, and the rms error of a fit was never checked.
      - minor
-     - A fit whose best point lies on its grid's edge, or whose rms error is over its stated bound, fails the model bench.
+     - A fit whose best point lies on its grid's edge, or whose rms error in log current is over 0.03 (0.1 for the replica's cap), fails the model bench. The sense diode is fitted at 4 Ut and above, where its drain, tied to its gate, keeps it in saturation, and n_diode is then 1.03 at ff. A grid opened below n = 1 was tried and gave 0.94 with an rms error of 0.040.
      - tests/test_model_bench.py, model bench at every corner
    * - F14
      - Figures that the records contradicted: a 1:125 replica (the effective ratio is 64 to 68 at 0.1 mA and 90 to 124 at 5 mA), a light-load tail of about 1 uA (3.5 / 2.7 / 4.8 uA), a replica cap near 60 uA or of 70 / 44 / 107 uA (the largest sense current is 74.5 / 46.1 / 119 uA), and a margin that rises with the load at every corner (at tt it falls from 89.0 degrees at 2 mA to 84.3 degrees at 5 mA).
      - minor
-     - The figures were corrected in the datasheet, the README and the netlist comments from the named runs.
+     - The figures were corrected in the datasheet and the README from the model bench, which now prints the pass-to-sense ratio at 0.1 and 5 mA, the tail at 0.1 mA and the largest sense current, and from ``make margins``. At ss the 5 mA load draws 40.6 uA of the 46.1 uA cap, which the datasheet states.
      - model bench (replica ratio, tail and cap at each corner), ``make margins``

@@ -22,6 +22,6 @@ xcapref vcap vcap vstack vss sg13_lv_nmos w=1u l=0.5u
 xdioderef vstack vstack vss vss sg13_lv_nmos w=1u l=0.5u
 
 * replica current limit, in series with the sense diode of the ota
-* 60 units against one in the stack caps the replica branch near 60 uA
+* 60 units against one in the stack cap the replica branch at 46 to 119 uA over the corners (75 uA at tt)
 xlimit sense vcap nboost vss sg13_lv_nmos w=1u l=0.5u m=60
 .ends
