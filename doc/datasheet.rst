@@ -41,7 +41,7 @@ Operation
 
 In regulation, fb is 15/16 of vout at code 16 and the OTA holds it at vref. The OTA's output current is limited to its tail current. At 0.1 mA the tail is the base current of the bias core plus the replica's share, 3.5 uA at tt, 2.7 uA at ss and 4.8 uA at ff (model bench). When the load rises, vout falls, the OTA pulls the pass gate down, the replica's current rises with the pass current, and the sense diode mirrors it into the tail. The replica is one finger beside the 125 of the array, but its drain sits on the sense diode rather than on vout, so the pass current is 64 to 68 times the sense current at 0.1 mA and 90 to 123 times at 5 mA. A limit device in series with the sense diode caps the sense current, whose largest value in the model bench's sweep is 74.5 uA at tt, 46.1 uA at ss and 119 uA at ff. At ss the 5 mA load already draws 40.6 uA of those 46.1 uA. The Miller capacitor (18 pF in cap_cmim) with its 2 kOhm nulling resistor sets the light-load crossover near 0.4 MHz, and the boosted tail moves the crossover with the output pole up to about 9 MHz at 5 mA.
 
-The regulation loop does not depend on rst_n. A supply monitor (ip/supply_monitor.spice) compares 9/11 of vin with vref. Until vin passes about 0.92 V its output ready is low, and the pass gate is clamped one diode drop below vin by a diode of two pass fingers, so the pass current is about 60 times the OTA's sink current and vout rises with the supply ramp. Once ready rises the clamp is released, the divider tap moves to 11/13 of vin (ready falls again below about 0.89 V), and for as long as vin keeps rising the monitor adds about 20 uA at 0.1 V/us to the OTA tail through the boost diode, so the loop follows the ramp with vout within about 10 mV of its final value. The output is then regulated at the trim code that the state machine holds, 16 while rst_n is low, however long reset lasts. After rst_n rises the state machine waits 8 cycles, enables the comparator and the calibration divider for 2 cycles, and then tries each trim bit from the MSB down in 4 cycles. A bit is kept while the calibration tap (15/16 of vout) is below vref. The comparator and the calibration divider are powered down when done rises, 30 cycles after rst_n, and the code is held until the next reset. One trim step is 0.39% of fb (0.42% of vout near code 16), and the range is 0.750 to 0.853 V.
+The regulation loop does not depend on rst_n. A supply monitor (ip/supply_monitor.spice) compares 5/6 of vin with vref. Until vin passes about 0.90 V its output ready is low, and the pass gate is clamped one diode drop below vin by a diode of two pass fingers, so the pass current is about 60 times the OTA's sink current and vout rises with the supply ramp. Once ready rises the clamp is released, the divider tap moves to 6/7 of vin (ready falls again below about 0.875 V), and for as long as vin keeps rising the monitor adds about 30 uA at 0.1 V/us to the OTA tail through the boost diode, so the loop follows the ramp with vout within about 10 mV of its final value. The output is then regulated at the trim code that the state machine holds, 16 while rst_n is low, however long reset lasts. After rst_n rises the state machine waits 8 cycles, enables the comparator and the calibration divider for 2 cycles, and then tries each trim bit from the MSB down in 4 cycles. A bit is kept while the calibration tap (15/16 of vout) is below vref. The comparator and the calibration divider are powered down when done rises, 30 cycles after rst_n, and the code is held until the next reset. One trim step is 0.39% of fb (0.42% of vout near code 16), and the range is 0.750 to 0.853 V.
 
 .. list-table:: Trim sequence, counted in clock cycles after rst_n rises
    :header-rows: 1
@@ -579,7 +579,7 @@ The sum is within the specification's 1.5% with room for the OTA's offset drift 
 Start-up
 --------
 
-Until the supply monitor's ready rises, the pass gate is clamped one diode drop below vin by two pass fingers. The OTA pulls the gate down while vout is below its target, and the clamp then passes about 60 times the OTA's sink current, more than the 0.1 mA load, so vout rises with the supply ramp and stays below it by the pass device's drop. On the 10 us ramp ready rises at 0.94 to 0.95 V of vin, the static threshold of about 0.92 V plus the comparator's delay (7.2 us into the ramp at ff, 7.8 us at tt and 8.8 us at ss, in scratch runs of the whole circuit). The clamp is then released and the supply-ramp boost adds about 20 uA to the OTA tail for the rest of the ramp. In the same scratch runs vout runs 7 to 10 mV above its final value until the ramp ends and settles within about 1 us. Without mismatch the peak is 0.811 V at tt, 0.814 V at ss, 0.812 V at ff and 0.817 V at ff_wcs_1p32V_85C, and the largest fall below the running maximum before the first comparison is 10.1, 13.8, 10.2 and 14.2 mV (startup bench, extracted core, the run of the Results section). The figures with mismatch are in the Results table.
+Until the supply monitor's ready rises, the pass gate is clamped one diode drop below vin by two pass fingers. The OTA pulls the gate down while vout is below its target, and the clamp then passes about 60 times the OTA's sink current, more than the 0.1 mA load, so vout rises with the supply ramp and stays below it by the pass device's drop. On the 10 us ramp ready rises at 0.91 to 0.94 V of vin, the static threshold of about 0.90 V plus the comparator's delay (7.1 us into the ramp at ff, 7.7 us at tt and 8.4 us at ss, in scratch runs of the whole circuit). The clamp is then released and the supply-ramp boost adds about 30 uA to the OTA tail for the rest of the ramp. In the same scratch runs vout runs 4 to 8 mV above its final value until the ramp ends and settles within about 1 us. Without mismatch the peak is 0.811 V at tt, 0.814 V at ss, 0.812 V at ff and 0.817 V at ff_wcs_1p32V_85C, and the largest fall below the running maximum before the first comparison is 10.1, 13.8, 10.2 and 14.2 mV (startup bench, extracted core, the run of the Results section). The figures with mismatch are in the Results table.
 
 The state machine does not touch the loop. While rst_n is low it holds code 16, and the output is regulated there for as long as reset lasts. The reset_cycle bench shows this at every corner: rst_n is held until 50 us after the ramp, the search runs, and once calibrated rst_n is taken low for 20 us and released again, so a second search runs.
 

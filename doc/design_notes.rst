@@ -64,7 +64,7 @@ The runs below are scratch runs of the whole circuit on the extracted core with 
      - The clamp is released by the regulator's own ready signal from a new block, supply_monitor, and rst_n reaches only the state machine.
    * - With the clamp released at 0.97 V of supply by an ideal switch, vout ran 50 to 65 mV above 0.8 V for the rest of the ramp (peak 0.853 / 0.854 / 0.850 / 0.865 V) and fell back as the ramp ended.
      - A ramp of 0.12 V/us needs about 2.4 uA into the pass gate and the 18 pF Miller capacitor, close to the whole light-load tail of about 3 uA, so the OTA needs a large input error to follow vin. The same was seen with the clamp held through the ramp, and with the pass device held off until the supply was up (vout then rose at 0.17 V/us from 0 V and reached 0.8 V only after 15 us at ss).
-     - supply_monitor adds a supply-ramp boost of the tail: 3 pF on vin into an NMOS diode, through two 1:8 mirrors into the OTA's boost diode, about 20 uA while the supply rises at 0.1 V/us and none once it is flat. vout now runs 7 to 10 mV high during the ramp.
+     - supply_monitor adds a supply-ramp boost of the tail: a capacitor on vin into an NMOS diode, through two 1:8 mirrors into the OTA's boost diode, a few tens of microamps while the supply rises and none once it is flat. With 3 pF (about 20 uA at 0.1 V/us) vout ran 7 to 10 mV high during the ramp.
    * - With the boost active before ready, vout followed vin up to 0.847 V at ss before the loop woke up.
      - The boosted sink current pulled the gate far below vin through the clamp while the input pair still had no headroom.
      - The boost mirror is switched by ready. The clamp diode is two pass fingers instead of 16, so that before ready the pass current is about 60 times the sink current, above the load, and vout rises with the ramp without falling back.
@@ -74,6 +74,9 @@ The runs below are scratch runs of the whole circuit on the extracted core with 
    * - The supply current at ff_1p32V_85C rose by 6.7 uA with supply_monitor in place, 4 uA more than its divider and comparator draw.
      - The leakage of the 8-unit NMOS mirror at 85 C, multiplied by 8 in the PMOS mirror, reached the boost diode and raised the OTA tail.
      - A weak PMOS pull-up (0.15u/4u) on the PMOS mirror's diode drains the leakage. The boost needs about 0.3 uA into that diode before it starts, against the 2.6 uA that a 0.1 V/us ramp gives.
+   * - At the crossing of ss MOS with bcs passives, 1.08 V and -20 C the start-up fell 23.8 mV below its peak (``make crossings``), over the 20 mV of the row startup_fall, with ready at 0.92 V and 3 pF of boost.
+     - vout rose at 0.35 V/us under the clamp there, because the bcs output capacitance is smaller, and passed 0.82 V before ready released the loop, which then took it back to 0.80 V.
+     - ready rises at 0.90 V (the divider has 14 units, two of them shorted until ready) and the boost capacitor is 5 pF, so the loop takes over below 0.8 V and catches vout faster. The fall there is 10.1 mV in a scratch run, and the largest over that crossing, ss at 1.32 V, the three corners and ff_wcs_1p32V_85C is 14.1 mV (ss). A 7 pF capacitor was tried and dropped, because on release it pulled the gate down hard enough to overshoot by 23 mV at ss, 1.32 V and -20 C.
    * - With the start-up device cut, the core in the bias_restart bench still reached 1.038 uA at tt and 1.575 uA at ff, so the row caught that fault at ss only.
      - The bench started with uic and five node voltages set, so every other node and every capacitor to vin started at 0 V, a supply step with no rise time.
      - The held state is reached through an operating point, with a 2u/0.13u NMOS clamp on nbias driven through 1 kOhm and released with a 5 ns edge. The fault is still caught at ss only. Without its start-up branch the core restarts from the off-current of its four ratio units (0.8 nA at tt, 30 nA at ff), which the PMOS mirror returns into nbias, and it reaches 0.5 uA 9.2 us after release at tt, 0.43 us at ff and about 450 us at ss. The fault stays a listed miss of bias_startup.

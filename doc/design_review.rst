@@ -132,7 +132,7 @@ The records of a clean CI run of the drawn core (every corner, 10 samples where 
    * - F9
      - With the supply up and rst_n low the clamp passed 68 / 54 / 95 uA at tt / ss / ff against the 0.1 mA load, so vout fell for as long as reset lasted. Only the bench's early release of rst_n bounded the fall.
      - serious
-     - rst_n reaches only the state machine. supply_monitor compares 9/11 of vin (11/13 once ready) with vref and releases the clamp once the supply passes about 0.92 V, whatever rst_n does.
+     - rst_n reaches only the state machine. supply_monitor compares 5/6 of vin (6/7 once ready) with vref and releases the clamp once the supply passes about 0.90 V, whatever rst_n does.
      - reset_cycle bench (rst_n held 50 us past the ramp, then a warm reset of 20 us), own rows reset_held, reset_warm, reset_calibrated_first and reset_calibrated_second at every corner
    * - F10
      - The startup figures could not show that the search ran. A record with vout frozen at its code-16 value read 4 cycles and passed, and a record flat from before reset read 0 cycles.

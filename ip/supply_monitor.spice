@@ -1,8 +1,8 @@
 .subckt supply_monitor vin vss vref nbias nboost ready
 
-* supply divider, thirteen 100 kOhm units
-* the tap sits at 11/13 of vin once ready, and two bottom units are shorted until then,
-* so the supply must rise past 0.92 V to be ready and fall below 0.89 V to lose it
+* supply divider, fourteen 100 kOhm units
+* the tap sits at 6/7 of vin once ready, and two bottom units are shorted until then,
+* so the supply must rise past 0.90 V to be ready and fall below 0.875 V to lose it
 xtop1 vin top vss rppd w=0.5u l=190u
 xtop2 top tap vss rppd w=0.5u l=190u
 xbottom1 tap bottom1 vss rppd w=0.5u l=190u
@@ -15,8 +15,9 @@ xbottom7 bottom6 bottom7 vss rppd w=0.5u l=190u
 xbottom8 bottom7 bottom8 vss rppd w=0.5u l=190u
 xbottom9 bottom8 bottom9 vss rppd w=0.5u l=190u
 xbottom10 bottom9 bottom10 vss rppd w=0.5u l=190u
-xbottom11 bottom10 vss vss rppd w=0.5u l=190u
-xhysteresis bottom9 ready_n vss vss sg13_lv_nmos w=1u l=0.13u
+xbottom11 bottom10 bottom11 vss rppd w=0.5u l=190u
+xbottom12 bottom11 vss vss rppd w=0.5u l=190u
+xhysteresis bottom10 ready_n vss vss sg13_lv_nmos w=1u l=0.13u
 
 * comparator against vref, one base unit of tail
 xcompare_tail common nbias vss vss sg13_lv_nmos w=1u l=2u
@@ -37,9 +38,11 @@ xinvert_p ready ready_n vin vin sg13_lv_pmos w=2u l=0.13u
 
 * supply-ramp boost into the ota's boost diode, once ready
 * a tail of a few microamps cannot move the pass gate and its miller capacitor as fast
-* as vin ramps, and vout then runs 50 mV high, so 3 pF on vin through two 1:8
-* mirrors add about 20 uA of tail while the supply rises at 0.1 V/us, and nothing once it is flat
-xramp_cap vin ramp cap_cmim w=44.7u l=44.7u
+* as vin ramps, and vout then runs 50 mV high, so 5 pF on vin through two 1:8
+* mirrors add about 30 uA of tail while the supply rises at 0.1 V/us, and nothing once it is flat
+* a larger capacitor pulls the gate down too hard when ready rises below 0.8 V of vout,
+* and 7 pF overshoots by 23 mV slow and cold at 1.32 V
+xramp_cap vin ramp cap_cmim w=57.7u l=57.7u
 xramp_diode ramp ramp vss vss sg13_lv_nmos w=1u l=0.5u
 xramp_mirror ramp_drain ramp vss vss sg13_lv_nmos w=1u l=0.5u m=8
 xramp_switch feed ready ramp_drain vss sg13_lv_nmos w=2u l=0.13u
