@@ -67,7 +67,7 @@ With a 1 MHz clock the search ends 30 us after rst_n, and the calibrated output 
 Results
 -------
 
-The transistor figures below come from ``signoff run signoff/hutch_vreg.toml`` on 2026-12-21 (the run that ``make check`` makes), with the three drawn blocks simulated from their extraction. Rows with samples use 10 fixed-seed mismatch samples at each corner. ff_wcs_1p32V_85C (fast MOS against wcs resistors and capacitors) is a corner of the project's own, added because the start-up peak was highest there, and every row without a corner list runs there too. Rows marked own are the project's own, beside the specification's. signoff's own table marks every row "schematic", because the dividers, the comparator and the buffer cells in each bench have no layout. The margin is the distance of the worst figure from its limit.
+The transistor figures below come from ``signoff run signoff/hutch_vreg.toml`` on 2026-12-21 (the run that ``make check`` makes), with the three drawn blocks simulated from their extraction. Rows with samples use 10 fixed-seed mismatch samples at each corner. ff_wcs_1p32V_85C (fast MOS against wcs resistors and capacitors) is a corner of the project's own, added because the start-up peak was highest there, and every row without a corner list runs there too. Rows marked own are the project's own, beside the specification's. signoff's own table marks every row "schematic", because the dividers, the comparator, the supply monitor and the buffer cells in each bench have no layout. The margin is the distance of the worst figure from its limit.
 
 .. list-table::
    :header-rows: 1
@@ -98,23 +98,23 @@ The transistor figures below come from ``signoff run signoff/hutch_vreg.toml`` o
      - extracted core, startup
    * - calibrated_output, 10 samples
      - 0.788 to 0.812 V
-     - 0.7963 to 0.8005 V
-     - 0.7957 to 0.8001 V
-     - 0.7971 to 0.8009 V
-     - 0.7972 to 0.8011 V (not a row)
-     - 7.7 mV
+     - 0.7971 to 0.8005 V
+     - 0.7970 to 0.8001 V
+     - 0.7958 to 0.8016 V
+     - 0.7959 to 0.8017 V (not a row)
+     - 7.8 mV
      - extracted core, startup
    * - untrimmed_error, 10 samples
      - printed only
      - -0.15 to +0.47%
-     - -0.18 to +0.45%
-     - +0.10 to +0.70%
-     - +0.12 to +0.72% (not a row)
+     - -0.17 to +0.45%
+     - +0.08 to +0.71%
+     - +0.09 to +0.72% (not a row)
      - none
      - extracted core, startup
    * - calibration_cycles, 10 samples
      - 40 at most
-     - 30
+     - 30 to 31
      - 26 to 31
      - 30
      - 30 to 31 (not a row)
@@ -122,19 +122,19 @@ The transistor figures below come from ``signoff run signoff/hutch_vreg.toml`` o
      - extracted core, startup
    * - startup_peak, 10 samples
      - 0.88 V at most
-     - 0.809 to 0.830 V
-     - 0.809 to 0.828 V
-     - 0.811 to 0.831 V
-     - 0.812 to 0.820 V (startup_peak_crossed)
-     - 49 mV
+     - 0.807 to 0.830 V
+     - 0.812 to 0.828 V
+     - 0.810 to 0.833 V
+     - 0.810 to 0.832 V (startup_peak_crossed)
+     - 47 mV
      - extracted core, startup
    * - startup_fall, 10 samples (own row)
      - 20 mV at most
-     - 8.3 to 12.0 mV
-     - 10.1 to 15.9 mV
-     - 8.5 to 11.7 mV
-     - 9.1 to 15.4 mV
-     - 4.1 mV
+     - 6.3 to 12.1 mV
+     - 9.7 to 14.8 mV
+     - 7.8 to 11.5 mV
+     - 7.2 to 14.8 mV
+     - 5.2 mV
      - extracted core, startup
    * - reset_held, from 5 us after the ramp until rst_n first rises (own row)
      - 1.5% at most
@@ -163,9 +163,9 @@ The transistor figures below come from ``signoff run signoff/hutch_vreg.toml`` o
    * - quiescent at 0.1 mA
      - 60 uA at most (tt)
      - 17.0 uA
-     - 13.5 uA (not a row)
+     - 13.4 uA (not a row)
      - 22.9 uA (not a row)
-     - 20.1 uA (not a row)
+     - 20.0 uA (not a row)
      - 43.0 uA
      - extracted core, startup
    * - droop, 0.1 to 5 mA in 100 ns
@@ -265,7 +265,7 @@ The transistor figures below come from ``signoff run signoff/hutch_vreg.toml`` o
      - met
      - routed logic, flow
 
-The stretch PSRR at 1 MHz is not met. The loop crosses over at 7 to 10 MHz with 5 mA, so little loop gain is left at 1 MHz. The quiescent figures away from tt are single runs of the startup bench and are given for reference. The figures marked not a row at ff_wcs_1p32V_85C come from the startup_peak_crossed runs, which the other sampled rows share. The samples' final codes were 14 to 16 at tt, ss and ff and 14 to 15 at ff_wcs_1p32V_85C, and 15 without mismatch at every corner. The psrr_1k figures at ff are about 1 dB under the earlier run's, because the bench now drives the clamp's enable from the supply monitor, which follows vin, where before it came from a separate quiet source. The logic's rows run once at tt_1p20V_25C, which stands for no process corner: the logic bench runs in Icarus and the flow times its own slow and fast corners.
+The stretch PSRR at 1 MHz is not met. The loop crosses over at 7 to 10 MHz with 5 mA, so little loop gain is left at 1 MHz. The quiescent figures away from tt are single runs of the startup bench and are given for reference. The figures marked not a row at ff_wcs_1p32V_85C come from the startup_peak_crossed runs, which the other sampled rows share. The samples' final codes were 14 to 16 at tt and ss and 13 to 16 at ff and ff_wcs_1p32V_85C, and 15 without mismatch at every corner. The psrr_1k figures at ff are about 1 dB under the earlier run's, because the bench now drives the clamp's enable from the supply monitor, which follows vin, where before it came from a separate quiet source. The logic's rows run once at tt_1p20V_25C, which stands for no process corner: the logic bench runs in Icarus and the flow times its own slow and fast corners.
 
 Model
 -----
@@ -484,7 +484,7 @@ The adaptive tail moves the crossover with the load, so the loop gain is swept o
 Crossings
 ---------
 
-Each block's shortest bench was run once at the crossings of the specification's ranges by ``make crossings`` on 2026-12-21, without mismatch and with the extracted core. Every figure meets its row. A case that misses a row or comes within 5% of its limit is kept as a row of the project's own. For the calibrated output, whose window is only 1.5% wide on each side, the margin is read against the half-width of the window (12 mV), and the smallest is 10 mV. No case came within 5%, and the two crossings that were weakest in the first design are kept as rows all the same: the start-up peak with 10 samples at ff_wcs_1p32V_85C (row startup_peak_crossed) and PSRR at 1 kHz at ff, 1.08 V and 85 C (row psrr_1k_low_supply).
+Each block's shortest bench was run once at the crossings of the specification's ranges by ``make crossings`` on 2026-12-21, without mismatch and with the extracted core, and the reset_cycle bench with them. The startup bench was run there again after the supply monitor's threshold and boost were last changed, and its figures below are from that run. Every figure meets its row. A case that misses a row or comes within 5% of its limit is kept as a row of the project's own. For the calibrated output, whose window is only 1.5% wide on each side, the margin is read against the half-width of the window (12 mV), and the smallest is 10 mV. The first cut of the supply monitor missed the row startup_fall at ss MOS with bcs passives (23.8 mV), and the fix is in the design notes. No case now comes within 5% of a limit, and the two crossings that were weakest in the first design are kept as rows all the same: the start-up peak with 10 samples at ff_wcs_1p32V_85C (row startup_peak_crossed) and PSRR at 1 kHz at ff, 1.08 V and 85 C (row psrr_1k_low_supply).
 
 .. list-table::
    :header-rows: 1
@@ -510,15 +510,20 @@ Each block's shortest bench was run once at the crossings of the specification's
      - 30
      - 30
    * - Start-up peak
-     - 0.803 V
-     - 0.817 V
+     - 0.813 V
+     - 0.810 V
+     - 0.811 V
      - 0.814 V
-     - 0.814 V
+   * - Start-up fall (own row startup_fall, 20 mV at most)
+     - 12.2 mV
+     - 8.4 mV
+     - 10.5 mV
+     - 11.8 mV
    * - Quiescent current
-     - 12.3 uA
-     - 18.9 uA
-     - 13.3 uA
-     - 17.3 uA
+     - 14.3 uA
+     - 21.7 uA
+     - 15.3 uA
+     - 20.0 uA
    * - Droop
      - 0.112 V
      - 0.163 V
@@ -528,7 +533,7 @@ Each block's shortest bench was run once at the crossings of the specification's
      - 68.9 degrees
      - 57.6 degrees
      - 66.7 degrees
-     - 59.9 degrees
+     - 59.8 degrees
    * - Phase margin at 5 mA
      - 84.7 degrees
      - 87.0 degrees
@@ -536,9 +541,9 @@ Each block's shortest bench was run once at the crossings of the specification's
      - 78.2 degrees
    * - PSRR at 1 kHz
      - 51.0 dB
+     - 46.9 dB
      - 47.7 dB
-     - 47.7 dB
-     - 51.6 dB
+     - 50.4 dB
    * - PSRR at 1 MHz (stretch)
      - 13.2 dB, unmet
      - 14.7 dB, unmet
@@ -549,6 +554,16 @@ Each block's shortest bench was run once at the crossings of the specification's
      - 1.49 uA
      - 0.89 uA
      - 1.26 uA
+   * - Distance from 0.8 V with rst_n held, and through the warm reset
+     - 0.23%, 0.24%
+     - 0.43%, 0.47%
+     - 0.17%, 0.25%
+     - 0.47%, 0.51%
+   * - Output after each search (reset_cycle)
+     - 0.7986 V
+     - 0.8002 V
+     - 0.7981 V
+     - 0.8006 V
 
 Calibration accuracy
 --------------------
@@ -579,7 +594,7 @@ The sum is within the specification's 1.5% with room for the OTA's offset drift 
 Start-up
 --------
 
-Until the supply monitor's ready rises, the pass gate is clamped one diode drop below vin by two pass fingers. The OTA pulls the gate down while vout is below its target, and the clamp then passes about 60 times the OTA's sink current, more than the 0.1 mA load, so vout rises with the supply ramp and stays below it by the pass device's drop. On the 10 us ramp ready rises at 0.91 to 0.94 V of vin, the static threshold of about 0.90 V plus the comparator's delay (7.1 us into the ramp at ff, 7.7 us at tt and 8.4 us at ss, in scratch runs of the whole circuit). The clamp is then released and the supply-ramp boost adds about 30 uA to the OTA tail for the rest of the ramp. In the same scratch runs vout runs 4 to 8 mV above its final value until the ramp ends and settles within about 1 us. Without mismatch the peak is 0.811 V at tt, 0.814 V at ss, 0.812 V at ff and 0.817 V at ff_wcs_1p32V_85C, and the largest fall below the running maximum before the first comparison is 10.1, 13.8, 10.2 and 14.2 mV (startup bench, extracted core, the run of the Results section). The figures with mismatch are in the Results table.
+Until the supply monitor's ready rises, the pass gate is clamped one diode drop below vin by two pass fingers. The OTA pulls the gate down while vout is below its target, and the clamp then passes about 60 times the OTA's sink current, more than the 0.1 mA load, so vout rises with the supply ramp and stays below it by the pass device's drop. On the 10 us ramp ready rises at 0.91 to 0.94 V of vin, the static threshold of about 0.90 V plus the comparator's delay (7.1 us into the ramp at ff, 7.7 us at tt and 8.4 us at ss, in scratch runs of the whole circuit). The clamp is then released and the supply-ramp boost adds about 30 uA to the OTA tail for the rest of the ramp. In the same scratch runs vout runs 4 to 8 mV above its final value until the ramp ends and settles within about 1 us. Without mismatch the peak is 0.810 V at tt, 0.815 V at ss, 0.811 V at ff and 0.814 V at ff_wcs_1p32V_85C, and the largest fall below the running maximum before the first comparison is 9.4, 14.1, 8.9 and 11.8 mV (startup bench, extracted core, the run of the Results section). The figures with mismatch are in the Results table.
 
 The state machine does not touch the loop. While rst_n is low it holds code 16, and the output is regulated there for as long as reset lasts. The reset_cycle bench shows this at every corner: rst_n is held until 50 us after the ramp, the search runs, and once calibrated rst_n is taken low for 20 us and released again, so a second search runs.
 

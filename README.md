@@ -36,17 +36,17 @@ Every figure below comes from `signoff run signoff/hutch_vreg.toml` on 2026-12-2
 |---|---|---|---|---|---|
 | function_typical | 0.788 to 0.812 V | 0.7983 V | (typical only) | startup | extracted core |
 | function_corners | 0.788 to 0.812 V | 0.7983 V | 0.7981 V (ss) | startup | extracted core |
-| calibrated_output | 0.788 to 0.812 V | 0.7963 to 0.8005 V | 0.7957 V (ss) | startup, samples | extracted core |
-| untrimmed_error | printed | -0.15 to +0.47% | +0.70% (ff) | startup, samples | extracted core |
+| calibrated_output | 0.788 to 0.812 V | 0.7971 to 0.8005 V | 0.7958 V (ff) | startup, samples | extracted core |
+| untrimmed_error | printed | -0.15 to +0.47% | +0.71% (ff) | startup, samples | extracted core |
 | droop | 0.2 V at most | 0.135 V | 0.160 V (ff) | load_step | extracted core |
 | phase_margin | 45 deg at least | 63.7 deg (0.1 mA), 84.3 deg (5 mA) | 56.4 deg (ff, 0.1 mA) | loop_gain | extracted core |
 | quiescent | 60 uA at most | 17.0 uA | (typical only) | startup | extracted core |
 | psrr_1k | 40 dB at least | 48.9 dB | 48.2 dB (ss) | psrr | extracted core |
 | psrr_1k_low_supply (own row) | 40 dB at least | | 46.9 dB (ff at 1.08 V) | psrr | extracted core |
-| calibration_cycles | 40 at most | 30 | 31 | startup, samples | extracted core |
-| startup_peak | 0.88 V at most | 0.809 to 0.830 V | 0.831 V (ff) | startup, samples | extracted core |
-| startup_peak_crossed (own row) | 0.88 V at most | | 0.820 V (ff_wcs) | startup, samples | extracted core |
-| startup_fall (own row) | 20 mV at most | 8.3 to 12.0 mV | 15.9 mV (ss) | startup, samples | extracted core |
+| calibration_cycles | 40 at most | 30 to 31 | 31 | startup, samples | extracted core |
+| startup_peak | 0.88 V at most | 0.807 to 0.830 V | 0.833 V (ff) | startup, samples | extracted core |
+| startup_peak_crossed (own row) | 0.88 V at most | | 0.832 V (ff_wcs) | startup, samples | extracted core |
+| startup_fall (own row) | 20 mV at most | 6.3 to 12.1 mV | 14.8 mV (ss, ff_wcs) | startup, samples | extracted core |
 | reset_held (own row) | 1.5% at most | 0.21% | 0.47% (ff_wcs) | reset_cycle | extracted core |
 | reset_warm (own row) | 1.5% at most | 0.23% | 0.51% (ff_wcs) | reset_cycle | extracted core |
 | reset_calibrated_first, reset_calibrated_second (own rows) | 0.788 to 0.812 V | 0.7984 V | 0.7982 V (ss) | reset_cycle | extracted core |
@@ -67,7 +67,7 @@ The drawn blocks have their own configurations of kind analog, which check DRC, 
 | signoff/adaptive_bias.toml | core_current after a 10 us ramp | 0.5 to 3 uA | 1.04 / 0.69 / 1.60 uA | 70.3 x 44.7 um |
 | signoff/pass_device.toml | replica_ratio at 5 mA | 60 to 160 | 88.5 / 82.7 / 93.0 | 112.0 x 115.5 um |
 
-The regulator's run ended in `SIGNOFF OPEN`. Two items stand in `signoff/pending`: the unmet stretch row psrr_1m, and the planted fault startup_branch, which bias_startup does not catch because the bias core starts from its own wiring capacitance during the supply ramp on the extracted layout. The same patch, planted again against the row bias_restart (the core released from zero current with the supply up), is caught at ss. The faults boost_mirror (caught by droop), core_ratio (caught by bias_startup), replica_via (caught by LVS of the pass device) and sar_keep (caught by the logic bench) are caught. The model's droop lies 3.0 to 5.3% under the transistors' at the four corners, and with the boost-mirror fault it moves with them (0.178 against 0.179 V at tt). `.ci/run` on a clean clone took 25.1 minutes on 8 cores, 21.2 of them in the regulator's benches and 1.8 in its planted faults. One startup run takes 2.4 to 2.6 CPU minutes on the extracted core, and the model bench about one minute at each corner.
+The regulator's run ended in `SIGNOFF OPEN`. Two items stand in `signoff/pending`: the unmet stretch row psrr_1m, and the planted fault startup_branch, which bias_startup does not catch because the bias core starts from its own wiring capacitance during the supply ramp on the extracted layout. The same patch, planted again against the row bias_restart (a bench clamp holds the core at zero current with the supply up and is then released), is caught at ss. At tt and ff the off-current of the core's ratio units restarts the faulted core within that run. The faults boost_mirror (caught by droop), core_ratio (caught by bias_startup), replica_via (caught by LVS of the pass device) and sar_keep (caught by the logic bench) are caught. The model's droop lies 3.0 to 5.3% under the transistors' at the four corners, and with the boost-mirror fault it moves with them (0.178 against 0.179 V at tt). `.ci/run` on a clean clone took 29.2 minutes on 8 cores and 185 CPU minutes (182 user, 3 system), 25.4 minutes of it in the regulator's benches and 1.6 in its planted faults. One startup run takes about 2.9 minutes on the extracted core and one reset_cycle run about 7.2, and the model bench about one minute at each corner. The four reset_cycle runs start after the 44 startup runs and end the run. On a machine with 2 cores the same run takes about 95 minutes.
 
 ## Set-up and use
 
