@@ -383,10 +383,10 @@ def run_ngspice(folder, deck):
     return text
 
 
-def check_cosimulation(log):
+def check_cosimulation(log, where):
     """d_cosim only warns when the state machine failed to load, and the search then runs without it."""
     if re.search(r"mismatched XSPICE/co-simulator (input|output) counts", log):
-        raise ValueError("the state machine was not loaded into d_cosim")
+        raise BenchError(f"{where}: the state machine was not loaded into d_cosim")
 
 
 def run_search(folder, header, osdi, vvp, offset, parameters=""):
@@ -394,10 +394,7 @@ def run_search(folder, header, osdi, vvp, offset, parameters=""):
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(vvp, folder / "sar_trim.vvp")
     log = run_ngspice(folder, search_deck(header, osdi, "sar_trim.vvp", offset, parameters))
-    try:
-        check_cosimulation(log)
-    except ValueError as error:
-        raise BenchError(f"{folder / 'run.log'}: {error}") from None
+    check_cosimulation(log, folder / "run.log")
     match = re.search(r"^vout_end\s*=\s*(\S+)", log, re.MULTILINE)
     if not match:
         raise BenchError(f"no vout_end in {folder / 'run.log'}")

@@ -178,9 +178,9 @@ def test_search_deck_names_the_build_in_its_folder():
 def test_unloaded_state_machine_fails():
     log = ("Instance: alogic   Message: Warning: mismatched XSPICE/co-simulator input counts: 3/0.\n"
            "vout_end            =  7.482077e-01\n")
-    with pytest.raises(ValueError, match="not loaded"):
-        bench.check_cosimulation(log)
-    bench.check_cosimulation("vout_end            =  7.482077e-01\n")
+    with pytest.raises(bench.BenchError, match="not loaded"):
+        bench.check_cosimulation(log, "run.log")
+    bench.check_cosimulation("vout_end            =  7.482077e-01\n", "run.log")
 
 
 # reset test
