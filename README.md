@@ -67,7 +67,7 @@ The drawn blocks have their own configurations of kind analog, which check DRC, 
 | signoff/adaptive_bias.toml | core_current after a 10 us ramp | 0.5 to 3 uA | 1.04 / 0.69 / 1.60 uA | 70.3 x 44.7 um |
 | signoff/pass_device.toml | replica_ratio at 5 mA | 60 to 160 | 88.5 / 82.7 / 93.0 | 112.0 x 115.5 um |
 
-The regulator's run ended in `SIGNOFF OPEN`. Two items stand in `signoff/pending`: the unmet stretch row psrr_1m, and the planted fault startup_branch, which bias_startup does not catch because the bias core starts from its own wiring capacitance during the supply ramp on the extracted layout. The same patch, planted again against the row bias_restart (a bench clamp holds the core at zero current with the supply up and is then released), is caught at ss. At tt and ff the off-current of the core's ratio units restarts the faulted core within that run. The faults boost_mirror (caught by droop), core_ratio (caught by bias_startup), replica_via (caught by LVS of the pass device) and sar_keep (caught by the logic bench) are caught. The model's droop lies 3.0 to 5.3% under the transistors' at the four corners, and with the boost-mirror fault it moves with them (0.178 against 0.179 V at tt). `.ci/run` on a clean clone took 29.2 minutes on 8 cores and 185 CPU minutes (182 user, 3 system), 25.4 minutes of it in the regulator's benches and 1.6 in its planted faults. One startup run takes about 2.9 minutes on the extracted core and one reset_cycle run about 7.2, and the model bench about one minute at each corner. The four reset_cycle runs start after the 44 startup runs and end the run. On a machine with 2 cores the same run takes about 95 minutes.
+The regulator's run ended in `SIGNOFF OPEN`. Two items stand in `signoff/pending`: the unmet stretch row psrr_1m, and the planted fault startup_branch, which bias_startup does not catch because the bias core starts from its own wiring capacitance during the supply ramp on the extracted layout. The same patch, planted again against the row bias_restart (a bench clamp holds the core at zero current with the supply up and is then released), is caught at ss. At tt and ff the off-current of the core's ratio units restarts the faulted core within that run. The faults boost_mirror (caught by droop), core_ratio (caught by bias_startup), replica_via (caught by LVS of the pass device) and sar_keep (caught by the logic bench) are caught. The model's droop lies 3.0 to 5.3% under the transistors' at the four corners, and with the boost-mirror fault it moves with them (0.178 against 0.179 V at tt). `.ci/run` on a clean clone took 29.7 minutes on 8 cores and 187 CPU minutes (184 user, 3 system), 25.7 minutes of it in the regulator's benches and 1.9 in its planted faults. One startup run takes about 2.9 minutes on the extracted core and one reset_cycle run about 7.2, and the model bench about one minute at each corner. The four reset_cycle runs start after the 44 startup runs and end the run. On a machine with 2 cores the same run takes about 95 minutes.
 
 ## Set-up and use
 
