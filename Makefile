@@ -72,11 +72,13 @@ dividers:
 	diff -u ip/feedback_divider.spice build/generated/feedback_divider.spice
 	diff -u ip/cal_divider.spice build/generated/cal_divider.spice
 
+# one layout file a block, drawn side by side
 layout:
-	$(PYTHON) scripts/draw_core.py build/gds
+	pids=""; for block in $(BLOCKS); do $(PYTHON) layout/$$block.py build/gds & pids="$$pids $$!"; done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
 
 layout-png:
-	$(PYTHON) scripts/draw_core.py build/gds --png doc
+	for block in $(BLOCKS); do $(PYTHON) layout/$$block.py build/gds --png doc || exit 1; done
 
 # each drawn finger would be its own transistor in simulation, so parallel fingers are merged
 extracted: layout

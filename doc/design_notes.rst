@@ -193,7 +193,7 @@ Drawn core
      - The fault stays listed as a miss, and a ratio slip in the same block (three of the four ratio units left as dummies, caught at every corner) is planted beside it. The bias_restart bench then holds the core at zero current with the supply up and releases it. The faulted core stays off there at ss, so the same patch is planted again against that row and is caught.
    * - A CI run failed the builds of two planted faults with a missing via_stack_code_pre.py in /tmp.
      - The kit's PCell library writes each preprocessed module to the temporary folder under a fixed name and deletes it after loading. signoff built two faults at once, and one KLayout run deleted the file that the other was reading.
-     - Each KLayout run of scripts/draw_core.py gets its own temporary folder (TMPDIR). Three layout runs started together then all passed.
+     - Each KLayout run of the layout scripts gets its own temporary folder (TMPDIR, in layout/common.py). Three layout runs started together then all passed.
 
 Model
 -----

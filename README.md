@@ -93,7 +93,8 @@ The project needs the tools of the machine image: ngspice 45 with the IHP SG13G2
 | `model/regulator.va` | the regulator's Verilog-A model, compiled by OpenVAF |
 | `flow/` | the OpenROAD flow script of the trim logic, its configuration, constraints and notes |
 | `benches/` | ngspice decks: startup, reset_cycle, load_step, loop_gain, psrr, bias_start, bias_restart and comparator_noise for the regulator, ota_gain, bias_core and pass_ratio for the drawn blocks alone, with `fixtures.spice` (the 500 pF load and the idle trim code), `logic_io.spice`, which runs the state machine through d_cosim and Icarus behind kit standard cells, `sar_trim_reset.sv`, the Icarus reset test, `model/`, the model bench's characterisation decks and the long records' deck, `trim_sweep.sp`, and `crossings.toml` and `curves.toml`, the configurations run by `make crossings` and `make curves` |
-| `scripts/` | `draw_core.py`, the layout script of the three drawn blocks, `merge_fingers.py`, which folds the parallel fingers of an extracted netlist into one instance, the divider netlist generator (`ip/feedback_divider.spice` and `ip/cal_divider.spice` are its output, checked by `make check`), the startup bench's waveform figures, the model bench, the long records, the logic bench, the flow's figures and the datasheet plots |
+| `layout/` | one gdstk file a drawn block, which draws it from the kit's own PCells into `build/gds/` (`make layout`), and `common.py`, the device and wiring helpers that they share |
+| `scripts/` | `merge_fingers.py`, which folds the parallel fingers of an extracted netlist into one instance, the divider netlist generator (`ip/feedback_divider.spice` and `ip/cal_divider.spice` are its output, checked by `make check`), the startup bench's waveform figures, the model bench, the long records, the logic bench, the flow's figures and the datasheet plots |
 | `tests/` | tests of the project's own measurement and netlist code, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the locked limits, the regulator's configuration, one configuration of kind analog for each drawn block, and the list of open items |
 | `doc/` | datasheet, design review, design notes, the datasheet's curves and one picture of each drawn block (written by `make plots`, `make curves` and `make layout-png`), and `model_records.rst`, written by `make model-records` |
