@@ -29,7 +29,9 @@ xload vout 0 output_load
 vload_sense vout load 0
 bload load 0 i={iload}*tanh(max(v(load), 0)/0.05)
 
-.tran 10n 145u
+* the print step also bounds the time step, and 40 ns ran a fifth to a quarter faster than 10 ns
+* with every figure at tt within 0.1 mV
+.tran 40n 145u
 
 * held from 5 us after the ramp until the first release
 .meas tran held_high max v(vout) from=15u to=60.25u

@@ -28,7 +28,9 @@ xload vout 0 output_load
 vload_sense vout load 0
 bload load 0 i={iload}*tanh(max(v(load), 0)/0.05)
 
-.tran 10n 56u
+* the print step also bounds the time step, and 40 ns ran a fifth to a quarter faster than 10 ns
+* with every figure at tt within 0.1 mV
+.tran 40n 56u
 .meas tran vout_cal avg v(vout) from=50u to=54u
 .meas tran vout_peak max v(vout) from=0 to=56u
 .meas tran supply_current avg i(vsupply) from=50u to=54u
