@@ -2,7 +2,8 @@
 
 * supply divider, fourteen 100 kOhm units
 * the tap sits at 6/7 of vin once ready, and two bottom units are shorted until then,
-* so the supply must rise past 0.90 V to be ready and fall below 0.875 V to lose it
+* so ready rises near 0.91 V and falls 15 to 20 mV lower. the ratios alone would give 25 mV,
+* but near 0.9 V of supply the pair is short of headroom and its trip level follows the tap
 xtop1 vin top vss rppd w=0.5u l=190u
 xtop2 top tap vss rppd w=0.5u l=190u
 xbottom1 tap bottom1 vss rppd w=0.5u l=190u
@@ -20,9 +21,12 @@ xbottom12 bottom11 vss vss rppd w=0.5u l=190u
 xhysteresis bottom10 ready_n vss vss sg13_lv_nmos w=1u l=0.13u
 
 * comparator against vref, one base unit of tail
+* the pair and the stage pmos are written in the 2 um fingers that the layout draws, because near
+* 0.9 V of supply the pair runs out of saturation, and the narrow fingers put both thresholds
+* 2 to 5 mV lower than single wide devices do
 xcompare_tail common nbias vss vss sg13_lv_nmos w=1u l=2u
-xcompare_tap sense tap common vss sg13_lv_nmos w=4u l=1u
-xcompare_ref good vref common vss sg13_lv_nmos w=4u l=1u
+xcompare_tap sense tap common vss sg13_lv_nmos w=2u l=1u m=2
+xcompare_ref good vref common vss sg13_lv_nmos w=2u l=1u m=2
 xcompare_diode sense sense vin vin sg13_lv_pmos w=2u l=1u
 xcompare_mirror good sense vin vin sg13_lv_pmos w=2u l=1u
 
@@ -30,7 +34,7 @@ xcompare_mirror good sense vin vin sg13_lv_pmos w=2u l=1u
 * the stage pmos is strong, so it outpulls its sink while the first stage is still short
 * of headroom early in the supply ramp, and the weak pull-up holds ready low while the
 * bias core is off
-xstage_p ready_n good vin vin sg13_lv_pmos w=8u l=0.13u
+xstage_p ready_n good vin vin sg13_lv_pmos w=2u l=0.13u m=4
 xstage_n ready_n nbias vss vss sg13_lv_nmos w=1u l=2u
 xpullup ready_n vss vin vin sg13_lv_pmos w=0.15u l=40u
 xinvert_n ready ready_n vss vss sg13_lv_nmos w=1u l=0.13u
