@@ -4,7 +4,7 @@ PYTHON ?= python3
 RTL := rtl/sar_trim.sv
 
 RECORD := build/signoff/hutch_vreg.sim.startup/spec/startup/$(TYPICAL)/startup.dat
-BLOCKS := ota adaptive_bias pass_device cal_divider supply_monitor
+BLOCKS := ota adaptive_bias pass_device feedback_divider cal_divider supply_monitor
 CORNERS := tt_1p20V_25C ss_1p08V_m20C ff_1p32V_85C
 CURVES := load_step loop_gain psrr model
 CROSSINGS := ss_1p32V_m20C ff_1p08V_85C ss_bcs_1p08V_m20C ff_wcs_1p32V_85C

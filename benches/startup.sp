@@ -6,6 +6,10 @@ hutch-vreg start-up and calibration at 0.1 mA
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 
+* klu, because magic leaves every rppd body of the extracted dividers as a node held only by
+* capacitors, and the default solver took 1.7 times as long over them
+.options klu
+
 .param vdd=1.2
 .param iload=100u
 
