@@ -4,7 +4,7 @@ PYTHON ?= python3
 RTL := rtl/sar_trim.sv
 
 RECORD := build/signoff/hutch_vreg.sim.startup/spec/startup/$(TYPICAL)/startup.dat
-BLOCKS := ota adaptive_bias pass_device feedback_divider cal_divider supply_monitor
+BLOCKS := ota adaptive_bias pass_device feedback_divider cal_divider comparator supply_monitor
 CORNERS := tt_1p20V_25C ss_1p08V_m20C ff_1p32V_85C
 CURVES := load_step loop_gain psrr model
 CROSSINGS := ss_1p32V_m20C ff_1p08V_85C ss_bcs_1p08V_m20C ff_wcs_1p32V_85C
@@ -112,9 +112,11 @@ margins: model extracted
 	  signoff sim $(CONFIG) loop_gain --corner $$corner --at iload=100u,300u,1m,2m,5m --out build/margins/$$corner; \
 	done 2>&1 | tee build/margins.log
 
+# the comparator's noise and preamp offset in the regulator, and its trip points on its own
 comparator-budget: model extracted
 	for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) comparator_noise --corner $$corner --out build/comparator/$$corner; \
+	  signoff sim benches/comparator_trip.toml comparator_trip --corner $$corner --samples 10 --out build/comparator/trip_$$corner; \
 	done 2>&1 | tee build/comparator.log
 	signoff sim $(CONFIG) comparator_noise --corner $(TYPICAL) --samples 20 --out build/comparator/samples 2>&1 | tee -a build/comparator.log
 
