@@ -197,6 +197,9 @@ def row(top, device, x0, y0, flip, fingers, strips, down, tracks):
 
         via_x = center
         if right - left < 0.3:
+            # the gate pads of two short live fingers side by side overlap
+            if index and fingers[index - 1] not in down and fingers[index - 1] != gate:
+                raise RuntimeError(f"short fingers of {fingers[index - 1]} and {gate} abut in one row")
             # a short gate leaves no room for its stub beside the strip stubs, so it rises over its left
             # strip when that strip runs to a rail or carries the gate's own net, else beside the row
             via_x = left_strip
