@@ -6,8 +6,8 @@ import sys
 
 import gdstk
 
-from common import (METAL1, METAL3, NWELL, ROW_GAP, VIA1, drop, label, main, place_row, place_tap,
-                    rectangle, shapes, terminals, track, turned, via)
+from common import (METAL1, NWELL, ROW_GAP, VIA1, drop, main, place_row, place_tap, rectangle, shapes, straps,
+                    terminals, track, turned, via)
 
 STRAP_PITCH = 0.8
 LIMIT_SPACE = 0.42
@@ -99,11 +99,7 @@ def draw(kit):
         via(cell, VIA1, head_x, head_y)
         track(cell, channel, net, head_x + 0.15, head_y)
 
-    # channel straps and ports
-    for net, (strap, heights) in channel.items():
-        rectangle(cell, METAL3, strap - 0.2, min(heights) - 0.2, strap + 0.2, max(heights) + 0.2)
-        if net in PORTS:
-            label(cell, net, METAL3, strap, (min(heights) + max(heights)) / 2)
+    straps(cell, channel, PORTS)
     return cell
 
 

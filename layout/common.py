@@ -281,15 +281,21 @@ def terminals(unit):
     }
 
 
+def gate_length(unit):
+    gate = shapes(unit, GATPOLY)[0]
+    return round(gate[1][0] - gate[0][0], 3)
+
+
 def place_row(cell, channel, slots, x, base, space):
     """slots are (unit, left net, gate net, right net), or a gap in um; a net of None stays open"""
     units = [slot for slot in slots if not isinstance(slot, float)]
     below = unique(net for slot in units for net in (slot[1], slot[3]))
     above = unique(slot[2] for slot in units)
     height = max(terminals(slot[0])["height"] for slot in units)
+    lift = 0.4 if any(gate_length(slot[0]) < 0.3 for slot in units) else 0.0
     y = base + 0.65 + UNIT_TRACK_PITCH * (len(below) - 1)
     below_y = {net: y - 0.5 - UNIT_TRACK_PITCH * index for index, net in enumerate(below)}
-    above_y = {net: y + height + 0.6 + UNIT_TRACK_PITCH * index for index, net in enumerate(above)}
+    above_y = {net: y + height + 0.6 + lift + UNIT_TRACK_PITCH * index for index, net in enumerate(above)}
 
     placed = []
     for slot in slots:
@@ -304,9 +310,14 @@ def place_row(cell, channel, slots, x, base, space):
             pins[side] = (x + pin_x, y + pin_y)
             if net:
                 drop(cell, x + pin_x, y + pin_y, below_y[net])
-        gate_x, gate_y = pins["gate"]
+        gate_x, gate_y = x + pins["gate"][0], y + pins["gate"][1]
+        length = gate_length(unit)
+        if gate and length < 0.3:
+            # a short gate's pad would come too close to its strips, so it sits 0.3 um above the active
+            rectangle(cell, GATPOLY, gate_x - length / 2, gate_y, gate_x + length / 2, gate_y + 0.4)
+            gate_y += 0.3
         if gate:
-            gate_contact(cell, x + gate_x, y + gate_y, above_y[gate])
+            gate_contact(cell, gate_x, gate_y, above_y[gate])
         placed.append(pins)
         x += pins["width"] + space
 
@@ -314,8 +325,16 @@ def place_row(cell, channel, slots, x, base, space):
     for tracks in (below_y, above_y):
         for net, track_y in tracks.items():
             track(cell, channel, net, end, track_y)
-    top = y + height + 0.75 + UNIT_TRACK_PITCH * (len(above) - 1)
+    top = y + height + 0.75 + lift + UNIT_TRACK_PITCH * (len(above) - 1)
     return top + ROW_GAP, placed, below_y, y
+
+
+def straps(cell, channel, ports):
+    """The channel's Metal3 straps over the heights of their tracks, with the ports labelled."""
+    for net, (strap, heights) in channel.items():
+        rectangle(cell, METAL3, strap - 0.2, min(heights) - 0.2, strap + 0.2, max(heights) + 0.2)
+        if net in ports:
+            label(cell, net, METAL3, strap, (min(heights) + max(heights)) / 2)
 
 
 def place_tap(cell, channel, tap, net, x, base, margin):

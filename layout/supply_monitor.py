@@ -7,9 +7,8 @@ import sys
 
 import gdstk
 
-from common import (GATPOLY, METAL1, METAL2, METAL3, METAL4, NWELL, ROW_GAP, TOPMETAL1, UNIT_TRACK_PITCH, VIA1,
-                    VIA2, drop, gate_contact, label, main, place_tap, rectangle, shapes, terminals, track, turned,
-                    unique, via)
+from common import (METAL1, METAL2, METAL3, METAL4, NWELL, ROW_GAP, TOPMETAL1, VIA1, VIA2, main, place_row,
+                    place_tap, rectangle, shapes, straps, terminals, track, turned, via)
 
 METAL5 = (67, 0)
 
@@ -71,56 +70,10 @@ def array_rows():
     return rows
 
 
-def place_units(cell, channel, slots, x, base, space):
-    """place_row of common.py, with the gate contact of a short gate lifted clear of its strips.
-
-    slots are (unit, left net, gate net, right net), or a gap in um. Returns the next base and the row's end.
-    """
-    units = [slot for slot in slots if not isinstance(slot, float)]
-    below = unique(net for slot in units for net in (slot[1], slot[3]))
-    above = unique(slot[2] for slot in units)
-    height = max(terminals(slot[0])["height"] for slot in units)
-    lift = 0.4 if any(gate_length(slot[0]) < 0.3 for slot in units) else 0.0
-    y = base + 0.65 + UNIT_TRACK_PITCH * (len(below) - 1)
-    below_y = {net: y - 0.5 - UNIT_TRACK_PITCH * index for index, net in enumerate(below)}
-    above_y = {net: y + height + 0.6 + lift + UNIT_TRACK_PITCH * index for index, net in enumerate(above)}
-
-    for slot in slots:
-        if isinstance(slot, float):
-            x += slot
-            continue
-        unit, left, gate, right = slot
-        pins = terminals(unit)
-        cell.add(gdstk.Reference(unit, (x, y)))
-        for side, net in (("left", left), ("right", right)):
-            pin_x, pin_y = pins[side]
-            drop(cell, x + pin_x, y + pin_y, below_y[net])
-        gate_x, gate_y = x + pins["gate"][0], y + pins["gate"][1]
-        length = gate_length(unit)
-        if length < 0.3:
-            # a short gate's pad would come too close to its strips, so it sits 0.3 um above the active
-            rectangle(cell, GATPOLY, gate_x - length / 2, gate_y, gate_x + length / 2, gate_y + 0.4)
-            gate_y += 0.3
-        gate_contact(cell, gate_x, gate_y, above_y[gate])
-        x += pins["width"] + space
-
-    end = x - space + 0.3
-    for tracks in (below_y, above_y):
-        for net, track_y in tracks.items():
-            track(cell, channel, net, end, track_y)
-    top = y + height + 0.75 + lift + UNIT_TRACK_PITCH * (len(above) - 1)
-    return top + ROW_GAP, end
-
-
 def row_end(slots, x, space):
     for slot in slots:
         x += slot if isinstance(slot, float) else terminals(slot[0])["width"] + space
     return x - space + 0.3
-
-
-def gate_length(unit):
-    gate = shapes(unit, GATPOLY)[0]
-    return round(gate[1][0] - gate[0][0], 3)
 
 
 def mirror_row(unit, diode, output, dummy, count):
@@ -250,12 +203,12 @@ def draw(kit):
     assert jumps <= JUMPS
 
     # nmos row, then the pmos rows in their well
-    base, _ = place_units(cell, channel, nmos_row, rows_x, base, NMOS_SPACE)
+    base = place_row(cell, channel, nmos_row, rows_x, base, NMOS_SPACE)[0]
     base = place_tap(cell, channel, taps["monitor_ptap"], "vss", rows_x, base, 0.03)
     well_y = base + TAP_GAP
     base = place_tap(cell, channel, taps["monitor_ntap"], "vin", rows_x, well_y, 0.24)
-    base, _ = place_units(cell, channel, pmos_row, rows_x, base, PMOS_SPACE)
-    base, _ = place_units(cell, channel, pullup_row, rows_x, base, PMOS_SPACE)
+    base = place_row(cell, channel, pmos_row, rows_x, base, PMOS_SPACE)[0]
+    base = place_row(cell, channel, pullup_row, rows_x, base, PMOS_SPACE)[0]
     base = place_tap(cell, channel, taps["monitor_ntap"], "vin", rows_x, base, 0.24)
     rectangle(cell, NWELL, rows_x - 0.24, well_y, rows_x + tap_length + 0.24, base - ROW_GAP)
 
@@ -280,11 +233,7 @@ def draw(kit):
     for net, y in (("vin", vin_y), ("ramp", ramp_y)):
         channel[net][1].append(y)
 
-    # channel straps and ports
-    for net, (strap, heights) in channel.items():
-        rectangle(cell, METAL3, strap - 0.2, min(heights) - 0.2, strap + 0.2, max(heights) + 0.2)
-        if net in PORTS:
-            label(cell, net, METAL3, strap, (min(heights) + max(heights)) / 2)
+    straps(cell, channel, PORTS)
     return cell
 
 
