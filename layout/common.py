@@ -286,11 +286,18 @@ def gate_length(unit):
     return round(gate[1][0] - gate[0][0], 3)
 
 
-def place_row(cell, channel, slots, x, base, space):
-    """slots are (unit, left net, gate net, right net), or a gap in um; a net of None stays open"""
+def place_row(cell, channel, slots, x, base, space, order=()):
+    """slots are (unit, left net, gate net, right net), or a gap in um; a net of None stays open
+
+    Tracks run the row's length in the order that their nets first appear, or nearest the row first
+    for the nets in order.
+    """
+    def tracks_of(nets):
+        return sorted(unique(nets), key=lambda net: order.index(net) if net in order else len(order))
+
     units = [slot for slot in slots if not isinstance(slot, float)]
-    below = unique(net for slot in units for net in (slot[1], slot[3]))
-    above = unique(slot[2] for slot in units)
+    below = tracks_of(net for slot in units for net in (slot[1], slot[3]))
+    above = tracks_of(slot[2] for slot in units)
     height = max(terminals(slot[0])["height"] for slot in units)
     lift = 0.4 if any(gate_length(slot[0]) < 0.3 for slot in units) else 0.0
     y = base + 0.65 + UNIT_TRACK_PITCH * (len(below) - 1)

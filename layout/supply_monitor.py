@@ -24,6 +24,11 @@ NETS = ["vss", "tap", "bottom10", "vin", "vref", "nbias", "common", "sense", "go
         "ramp", "ramp_drain", "feed", "nboost"]
 PORTS = ["vin", "vss", "vref", "nbias", "nboost", "ready"]
 
+# the tracks run the row's length, and good took 20 fF from a sense or ready_n track beside it. its
+# miller coupling to ready_n delayed ready and added 3 mV to the start-up fall, so good runs nearest
+# the row with a supply track beside it
+QUIET_GOOD = ["good", "vss", "vin", "sense", "common", "ramp"]
+
 DEVICES = {
     "monitor_segment": ("rppd", {"w": "0.5u", "l": "47.5u", "b": 0}),
     "monitor_pair": ("nmos", {"w": "2u", "l": "1u", "ng": 1}),
@@ -203,11 +208,11 @@ def draw(kit):
     assert jumps <= JUMPS
 
     # nmos row, then the pmos rows in their well
-    base = place_row(cell, channel, nmos_row, rows_x, base, NMOS_SPACE)[0]
+    base = place_row(cell, channel, nmos_row, rows_x, base, NMOS_SPACE, QUIET_GOOD)[0]
     base = place_tap(cell, channel, taps["monitor_ptap"], "vss", rows_x, base, 0.03)
     well_y = base + TAP_GAP
     base = place_tap(cell, channel, taps["monitor_ntap"], "vin", rows_x, well_y, 0.24)
-    base = place_row(cell, channel, pmos_row, rows_x, base, PMOS_SPACE)[0]
+    base = place_row(cell, channel, pmos_row, rows_x, base, PMOS_SPACE, QUIET_GOOD)[0]
     base = place_row(cell, channel, pullup_row, rows_x, base, PMOS_SPACE)[0]
     base = place_tap(cell, channel, taps["monitor_ntap"], "vin", rows_x, base, 0.24)
     rectangle(cell, NWELL, rows_x - 0.24, well_y, rows_x + tap_length + 0.24, base - ROW_GAP)
