@@ -1,7 +1,7 @@
 hutch-vreg datasheet
 ====================
 
-hutch-vreg is an output-capacitorless LDO for 0.8 V at 0.1 to 5 mA from a 1.08 to 1.32 V supply, in IHP SG13G2 with sg13_lv devices. A three-current-mirror OTA with an NMOS input pair drives a PMOS pass device. A one-finger replica of the 125-finger pass device feeds its current into the OTA's tail, so the tail is 2.7 to 4.8 uA at 0.1 mA and grows to about 50 uA at 5 mA and during fast load steps. A supply monitor clamps the pass gate until the supply is up and boosts the tail while the supply ramps, so the output is regulated whenever the supply is up, however long the power-on reset lasts. At power-up a state machine trims the feedback divider against a 0.75 V reference by a successive-approximation search and then powers the comparator down. The OTA, the adaptive-bias core and the pass device are drawn, and every figure on this page that involves them comes from their extracted layouts (capacitance only). The dividers, the comparator, the supply monitor and the logic's buffer cells are simulated from their schematics with estimated wire loads on the nets between blocks. The long load-step records come from a Verilog-A model whose parameters are taken from the extracted blocks at the same corner.
+hutch-vreg is an output-capacitorless LDO for 0.8 V at 0.1 to 5 mA from a 1.08 to 1.32 V supply, in IHP SG13G2 with sg13_lv devices. A three-current-mirror OTA with an NMOS input pair drives a PMOS pass device. A one-finger replica of the 125-finger pass device feeds its current into the OTA's tail, so the tail is 2.7 to 4.8 uA at 0.1 mA and grows to about 50 uA at 5 mA and during fast load steps. A supply monitor clamps the pass gate until the supply is up and boosts the tail while the supply ramps, so the output is regulated whenever the supply is up, however long the power-on reset lasts. At power-up a state machine trims the feedback divider against a 0.75 V reference by a successive-approximation search and then powers the comparator down. Every analog block is drawn, and every transistor figure on this page comes from the blocks' extracted layouts (capacitance only), with the logic's buffer cells taken from the kit's own layout and estimated wire loads on the nets between blocks. The long load-step records come from a Verilog-A model whose parameters are taken from the extracted blocks at the same corner.
 
 Ports
 -----
@@ -41,7 +41,7 @@ Operation
 
 In regulation, fb is 15/16 of vout at code 16 and the OTA holds it at vref. The OTA's output current is limited to its tail current. At 0.1 mA the tail is the base current of the bias core plus the replica's share, 3.5 uA at tt, 2.7 uA at ss and 4.8 uA at ff (model bench). When the load rises, vout falls, the OTA pulls the pass gate down, the replica's current rises with the pass current, and the sense diode mirrors it into the tail. The replica is one finger beside the 125 of the array, but its drain sits on the sense diode rather than on vout, so the pass current is 64 to 68 times the sense current at 0.1 mA and 90 to 123 times at 5 mA. A limit device in series with the sense diode caps the sense current, whose largest value in the model bench's sweep is 74.5 uA at tt, 46.1 uA at ss and 119 uA at ff. At ss the 5 mA load already draws 40.6 uA of those 46.1 uA. The Miller capacitor (18 pF in cap_cmim) with its 2 kOhm nulling resistor sets the light-load crossover near 0.4 MHz, and the boosted tail moves the crossover with the output pole up to about 9 MHz at 5 mA.
 
-The regulation loop does not depend on rst_n. A supply monitor (ip/supply_monitor.spice) compares 5/6 of vin with vref. Until vin passes about 0.90 V its output ready is low, and the pass gate is clamped one diode drop below vin by a diode of two pass fingers, so the pass current is about 60 times the OTA's sink current and vout rises with the supply ramp. Once ready rises the clamp is released, the divider tap moves to 6/7 of vin (ready falls again below about 0.875 V), and for as long as vin keeps rising the monitor adds about 30 uA at 0.1 V/us to the OTA tail through the boost diode, so the loop follows the ramp with vout within about 10 mV of its final value. The output is then regulated at the trim code that the state machine holds, 16 while rst_n is low, however long reset lasts. After rst_n rises the state machine waits 8 cycles, enables the comparator and the calibration divider for 2 cycles, and then tries each trim bit from the MSB down in 4 cycles. A bit is kept while the calibration tap (15/16 of vout) is below vref. The comparator and the calibration divider are powered down when done rises, 30 cycles after rst_n, and the code is held until the next reset. One trim step is 0.39% of fb (0.42% of vout near code 16), and the range is 0.750 to 0.853 V.
+The regulation loop does not depend on rst_n. A supply monitor (ip/supply_monitor.spice) compares 5/6 of vin with vref. Until vin passes about 0.91 V its output ready is low, and the pass gate is clamped one diode drop below vin by a diode of two pass fingers, so the pass current is about 60 times the OTA's sink current and vout rises with the supply ramp. Once ready rises the clamp is released, the divider tap moves to 6/7 of vin (ready falls again 13 to 19 mV lower), and for as long as vin keeps rising the monitor adds about 30 uA at 0.1 V/us to the OTA tail through the boost diode, so the loop follows the ramp with vout within about 10 mV of its final value. The output is then regulated at the trim code that the state machine holds, 16 while rst_n is low, however long reset lasts. After rst_n rises the state machine waits 8 cycles, enables the comparator and the calibration divider for 2 cycles, and then tries each trim bit from the MSB down in 4 cycles. A bit is kept while the calibration tap (15/16 of vout) is below vref. The comparator and the calibration divider are powered down when done rises, 30 cycles after rst_n, and the code is held until the next reset. One trim step is 0.39% of fb (0.42% of vout near code 16), and the range is 0.750 to 0.853 V.
 
 .. list-table:: Trim sequence, counted in clock cycles after rst_n rises
    :header-rows: 1
@@ -67,7 +67,7 @@ With a 1 MHz clock the search ends 30 us after rst_n, and the calibrated output 
 Results
 -------
 
-The transistor figures below come from ``signoff run signoff/hutch_vreg.toml`` on 2026-12-21 (the run that ``make check`` makes), with the three drawn blocks simulated from their extraction. Rows with samples use 10 fixed-seed mismatch samples at each corner. ff_wcs_1p32V_85C (fast MOS against wcs resistors and capacitors) is a corner of the project's own, added because the start-up peak was highest there, and every row without a corner list runs there too. Rows marked own are the project's own, beside the specification's. signoff's own table marks every row "schematic", because the dividers, the comparator, the supply monitor and the buffer cells in each bench have no layout. The margin is the distance of the worst figure from its limit.
+The transistor figures below come from ``signoff run signoff/hutch_vreg.toml`` on 2026-12-21 (the run that ``make check`` makes), with every analog block simulated from its extraction and the kit's buffer cells from the kit's own layout. Rows with samples use 10 fixed-seed mismatch samples at each corner. ff_wcs_1p32V_85C (fast MOS against wcs resistors and capacitors) is a corner of the project's own, added because the start-up peak was highest there, and every row without a corner list runs there too. Rows marked own are the project's own, beside the specification's. The margin is the distance of the worst figure from its limit.
 
 .. list-table::
    :header-rows: 1
@@ -87,55 +87,55 @@ The transistor figures below come from ``signoff run signoff/hutch_vreg.toml`` o
      - not a row
      - not a row
      - 10.3 mV
-     - extracted core, startup
+     - extracted, startup
    * - function_corners, calibrated output
      - 0.788 to 0.812 V
      - 0.7983 V
      - 0.7981 V
-     - 0.8003 V
-     - 0.8004 V
-     - 10.1 mV
-     - extracted core, startup
+     - 0.7970 V
+     - 0.7971 V
+     - 9.0 mV
+     - extracted, startup
    * - calibrated_output, 10 samples
      - 0.788 to 0.812 V
-     - 0.7971 to 0.8005 V
-     - 0.7970 to 0.8001 V
-     - 0.7958 to 0.8016 V
-     - 0.7959 to 0.8017 V (not a row)
-     - 7.8 mV
-     - extracted core, startup
+     - 0.7955 to 0.8011 V
+     - 0.7968 to 0.8009 V
+     - 0.7975 to 0.8013 V
+     - 0.7957 to 0.8001 V (not a row)
+     - 7.5 mV
+     - extracted, startup
    * - untrimmed_error, 10 samples
      - printed only
-     - -0.15 to +0.47%
-     - -0.17 to +0.45%
-     - +0.08 to +0.71%
-     - +0.09 to +0.72% (not a row)
+     - -0.02 to +0.66%
+     - -0.05 to +0.62%
+     - +0.21 to +0.92%
+     - +0.22 to +0.94% (not a row)
      - none
-     - extracted core, startup
+     - extracted, startup
    * - calibration_cycles, 10 samples
      - 40 at most
-     - 30 to 31
+     - 30
      - 26 to 31
      - 30
      - 30 to 31 (not a row)
      - 9 cycles
-     - extracted core, startup
+     - extracted, startup
    * - startup_peak, 10 samples
      - 0.88 V at most
-     - 0.807 to 0.830 V
-     - 0.812 to 0.828 V
-     - 0.810 to 0.833 V
-     - 0.810 to 0.832 V (startup_peak_crossed)
-     - 47 mV
-     - extracted core, startup
+     - 0.808 to 0.831 V
+     - 0.814 to 0.829 V
+     - 0.810 to 0.816 V
+     - 0.813 to 0.820 V (startup_peak_crossed)
+     - 49 mV
+     - extracted, startup
    * - startup_fall, 10 samples (own row)
      - 20 mV at most
-     - 6.3 to 12.1 mV
-     - 9.7 to 14.8 mV
-     - 7.8 to 11.5 mV
-     - 7.2 to 14.8 mV
-     - 5.2 mV
-     - extracted core, startup
+     - 6.1 to 12.5 mV
+     - 14.2 to 16.1 mV
+     - 7.7 to 13.1 mV
+     - 9.0 to 17.0 mV
+     - 3.0 mV
+     - extracted, startup
    * - reset_held, from 5 us after the ramp until rst_n first rises (own row)
      - 1.5% at most
      - 0.21%
@@ -143,23 +143,23 @@ The transistor figures below come from ``signoff run signoff/hutch_vreg.toml`` o
      - 0.45%
      - 0.47%
      - 1.03 points
-     - extracted core, reset_cycle
+     - extracted, reset_cycle
    * - reset_warm, through a 20 us warm reset (own row)
      - 1.5% at most
-     - 0.23%
-     - 0.24%
-     - 0.50%
-     - 0.51%
-     - 0.99 points
-     - extracted core, reset_cycle
+     - 0.25%
+     - 0.29%
+     - 0.56%
+     - 0.55%
+     - 0.94 points
+     - extracted, reset_cycle
    * - reset_calibrated_first and reset_calibrated_second (own rows)
      - 0.788 to 0.812 V
      - 0.7984 V, 0.7984 V
      - 0.7982 V, 0.7982 V
-     - 0.8004 V, 0.8004 V
-     - 0.8006 V, 0.8006 V
-     - 10.2 mV
-     - extracted core, reset_cycle
+     - 0.7970 V, 0.7970 V
+     - 0.7972 V, 0.7972 V
+     - 9.0 mV
+     - extracted, reset_cycle
    * - quiescent at 0.1 mA
      - 60 uA at most (tt)
      - 17.0 uA
@@ -167,7 +167,7 @@ The transistor figures below come from ``signoff run signoff/hutch_vreg.toml`` o
      - 22.9 uA (not a row)
      - 20.0 uA (not a row)
      - 43.0 uA
-     - extracted core, startup
+     - extracted, startup
    * - droop, 0.1 to 5 mA in 100 ns
      - 0.2 V at most
      - 0.135 V
@@ -175,39 +175,39 @@ The transistor figures below come from ``signoff run signoff/hutch_vreg.toml`` o
      - 0.160 V
      - 0.158 V
      - 40 mV
-     - extracted core, load_step
+     - extracted, load_step
    * - phase_margin at 0.1 mA
      - 45 degrees at least
-     - 63.7 degrees
-     - 69.7 degrees
-     - 56.4 degrees
-     - 59.8 degrees
-     - 11.4 degrees
-     - extracted core, loop_gain
+     - 63.5 degrees
+     - 69.4 degrees
+     - 56.1 degrees
+     - 59.6 degrees
+     - 11.1 degrees
+     - extracted, loop_gain
    * - phase_margin at 5 mA
      - 45 degrees at least
-     - 84.3 degrees
-     - 96.2 degrees
-     - 84.6 degrees
-     - 78.2 degrees
-     - 33.2 degrees
-     - extracted core, loop_gain
+     - 84.2 degrees
+     - 95.6 degrees
+     - 84.1 degrees
+     - 78.0 degrees
+     - 33.0 degrees
+     - extracted, loop_gain
    * - psrr_1k, 5 mA
      - 40 dB at least
      - 48.9 dB
      - 48.2 dB
      - 50.3 dB (46.9 dB at 1.08 V, psrr_1k_low_supply)
-     - 50.4 dB
+     - 50.3 dB
      - 6.9 dB
-     - extracted core, psrr
+     - extracted, psrr
    * - psrr_1m, 5 mA (stretch)
      - 20 dB at least
-     - 14.3 dB
-     - 12.2 dB
-     - 15.0 dB
-     - 13.6 dB
-     - unmet by 7.8 dB
-     - extracted core, psrr
+     - 14.5 dB
+     - 12.4 dB
+     - 15.3 dB
+     - 13.8 dB
+     - unmet by 7.6 dB
+     - extracted, psrr
    * - bias_startup, after a 10 us ramp
      - 0.5 uA at least
      - 1.04 uA
@@ -215,7 +215,7 @@ The transistor figures below come from ``signoff run signoff/hutch_vreg.toml`` o
      - 1.60 uA
      - 1.26 uA
      - 0.19 uA
-     - extracted core, bias_start
+     - extracted, bias_start
    * - bias_restart, 13 to 14 us after a clamp on the core is released (own row)
      - 0.5 uA at least
      - 1.04 uA
@@ -223,15 +223,15 @@ The transistor figures below come from ``signoff run signoff/hutch_vreg.toml`` o
      - 1.60 uA
      - 1.25 uA
      - 0.19 uA
-     - extracted core, bias_restart
+     - extracted, bias_restart
    * - model_droop, model against transistors
      - 15% at most
-     - 3.0%
      - 3.5%
-     - 5.3%
-     - 5.2%
-     - 9.7 points
-     - model and extracted core, model
+     - 4.0%
+     - 5.7%
+     - 5.5%
+     - 9.3 points
+     - model and extracted, model
    * - logic_bench, failures
      - 0 at most
      - 0
@@ -265,7 +265,9 @@ The transistor figures below come from ``signoff run signoff/hutch_vreg.toml`` o
      - met
      - routed logic, flow
 
-The stretch PSRR at 1 MHz is not met. The loop crosses over at 7 to 10 MHz with 5 mA, so little loop gain is left at 1 MHz. The quiescent figures away from tt are single runs of the startup bench and are given for reference. The figures marked not a row at ff_wcs_1p32V_85C come from the startup_peak_crossed runs, which the other sampled rows share. The samples' final codes were 14 to 16 at tt and ss and 13 to 16 at ff and ff_wcs_1p32V_85C, and 15 without mismatch at every corner. The psrr_1k figures at ff are about 1 dB under the earlier run's, because the bench now drives the clamp's enable from the supply monitor, which follows vin, where before it came from a separate quiet source. The logic's rows run once at tt_1p20V_25C, which stands for no process corner: the logic bench runs in Icarus and the flow times its own slow and fast corners.
+The stretch PSRR at 1 MHz is not met. The loop crosses over at 7 to 10 MHz with 5 mA, so little loop gain is left at 1 MHz. The quiescent figures away from tt are single runs of the startup bench and are given for reference. The figures marked not a row at ff_wcs_1p32V_85C come from the startup_peak_crossed runs, which the other sampled rows share. The samples' final codes were 14 to 16 at tt and ss and 13 to 15 at ff and ff_wcs_1p32V_85C. Without mismatch the final code is 15 at tt and ss and 14 at ff and ff_wcs_1p32V_85C, where the calibration tap at code 15 lies about 0.3 mV above vref. The drawn comparator's decisions no longer lean towards the last one, so the search keeps the code below 0.8 V there, as its rule says, and the calibrated output at ff is 3.3 mV lower than in the earlier run, within the truncation that the calibration budget carries. The logic's rows run once at tt_1p20V_25C, which stands for no process corner: the logic bench runs in Icarus and the flow times its own slow and fast corners.
+
+The start-up fall kept less of its margin than before the dividers, the comparator and the supply monitor were drawn (worst 17.0 mV against 14.8 mV). The drawn monitor's parasitic capacitance delays ready, and vout, which rises above 0.8 V under the clamp, peaks higher before the loop takes over. Part of it was won back in the monitor's layout, and the rest is recorded in the design notes.
 
 Model
 -----
@@ -372,36 +374,36 @@ i_base and k_boost are the intercept and slope of a straight line through the ta
 
    * - Corner
      - Droop, model
-     - Droop, extracted core
+     - Droop, extracted
      - Difference
-     - With the boost-mirror fault, model
-     - With the boost-mirror fault, extracted core
+     - With the boost-mirror fault, model (earlier run)
+     - With the boost-mirror fault, extracted core (earlier run)
    * - tt_1p20V_25C
      - 0.1308 V
-     - 0.1348 V
-     - 3.0%
+     - 0.1355 V
+     - 3.5%
      - 0.1777 V
      - 0.1789 V
    * - ss_1p08V_m20C
      - 0.1118 V
-     - 0.1158 V
-     - 3.5%
+     - 0.1164 V
+     - 4.0%
      - 0.1562 V
      - 0.1571 V
    * - ff_1p32V_85C
      - 0.1511 V
-     - 0.1597 V
-     - 5.3%
+     - 0.1603 V
+     - 5.7%
      - 0.2053 V
      - 0.2066 V
    * - ff_wcs_1p32V_85C
      - 0.1498 V
-     - 0.1579 V
-     - 5.2%
+     - 0.1585 V
+     - 5.5%
      - 0.2062 V
      - 0.2077 V
 
-The model's droop lies 3.0 to 5.3% below the transistors', inside the 8% that was budgeted and the specification's 15%. The boost-mirror fault (the boost tail at a tenth of its width, tests/faults/boost_mirror.patch) was applied to a copy of the project, rebuilt with ``make extracted``, and the model bench was run at each corner. The model takes its tail from the faulted block, so its droop moves with the transistors' and the two still agree within 1%.
+The model's droop lies 3.5 to 5.7% below the transistors', inside the 8% that was budgeted and the specification's 15%. The droops without the fault come from the final CI run, in which every block is drawn. The transistors' droop rose by 0.5 to 0.7 mV once the dividers, the comparator and the supply monitor were drawn, while the model, whose replica, tail and divider parameters read the same to the digits of the parameter table, did not move. The columns with the boost-mirror fault come from the earlier run with the core drawn. The boost-mirror fault (the boost tail at a tenth of its width, tests/faults/boost_mirror.patch) was applied to a copy of the project, rebuilt with ``make extracted``, and the model bench was run at each corner. The model takes its tail from the faulted block, so its droop moves with the transistors' and the two still agree within 1%.
 
 .. figure:: load_step_model_tt.png
 
@@ -451,7 +453,7 @@ The routed logic has 1640 um2 of cells in a 70 by 70 um core. The flow's ``make 
 Stability
 ---------
 
-The adaptive tail moves the crossover with the load, so the loop gain is swept over the load range by ``make margins`` (loop_gain bench at 0.1, 0.3, 1, 2 and 5 mA, extracted core, run on 2026-12-21). The margin rises with the load up to 2 mA at every corner and on to 5 mA at ss and ff, but at tt it falls from 89.0 degrees at 2 mA to 84.3 degrees at 5 mA. The lowest is at 0.1 mA at ff. These figures were run again after the supply monitor was added and did not change.
+The adaptive tail moves the crossover with the load, so the loop gain is swept over the load range by ``make margins`` (loop_gain bench at 0.1, 0.3, 1, 2 and 5 mA, extracted core, run on 2026-12-21 before the dividers, the comparator and the supply monitor were drawn, after which the margins at 0.1 and 5 mA moved by 0.6 degrees at most). The margin rises with the load up to 2 mA at every corner and on to 5 mA at ss and ff, but at tt it falls from 89.0 degrees at 2 mA to 84.3 degrees at 5 mA. The lowest is at 0.1 mA at ff. These figures were run again after the supply monitor was added and did not change.
 
 .. list-table:: Phase margin in degrees (crossover in MHz)
    :header-rows: 1
@@ -484,7 +486,7 @@ The adaptive tail moves the crossover with the load, so the loop gain is swept o
 Crossings
 ---------
 
-Each block's shortest bench was run once at the crossings of the specification's ranges by ``make crossings`` on 2026-12-21, without mismatch and with the extracted core, and the reset_cycle bench with them. The startup bench was run there again after the supply monitor's threshold and boost were last changed, and its figures below are from that run. Every figure meets its row. A case that misses a row or comes within 5% of its limit is kept as a row of the project's own. For the calibrated output, whose window is only 1.5% wide on each side, the margin is read against the half-width of the window (12 mV), and the smallest is 10 mV. The first cut of the supply monitor missed the row startup_fall at ss MOS with bcs passives (23.8 mV), and the fix is in the design notes. No case now comes within 5% of a limit, and the two crossings that were weakest in the first design are kept as rows all the same: the start-up peak with 10 samples at ff_wcs_1p32V_85C (row startup_peak_crossed) and PSRR at 1 kHz at ff, 1.08 V and 85 C (row psrr_1k_low_supply).
+Each block's shortest bench was run once at the crossings of the specification's ranges by ``make crossings`` on 2026-12-21, without mismatch and with the extracted core, and the reset_cycle bench with them. These runs were made before the dividers, the comparator and the supply monitor were drawn and have not been repeated since. The startup bench was run there again after the supply monitor's threshold and boost were last changed, and its figures below are from that run. Every figure meets its row. A case that misses a row or comes within 5% of its limit is kept as a row of the project's own. For the calibrated output, whose window is only 1.5% wide on each side, the margin is read against the half-width of the window (12 mV), and the smallest is 10 mV. The first cut of the supply monitor missed the row startup_fall at ss MOS with bcs passives (23.8 mV), and the fix is in the design notes. No case now comes within 5% of a limit, and the two crossings that were weakest in the first design are kept as rows all the same: the start-up peak with 10 samples at ff_wcs_1p32V_85C (row startup_peak_crossed) and PSRR at 1 kHz at ff, 1.08 V and 85 C (row psrr_1k_low_supply).
 
 .. list-table::
    :header-rows: 1
@@ -568,7 +570,7 @@ Each block's shortest bench was run once at the crossings of the specification's
 Calibration accuracy
 --------------------
 
-The calibration's error budget below is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the comparator's noise comes from .noise on its preamp with the latch in reset, and its offset from the preamp's DC imbalance over fixed-seed mismatch samples. Both come from the comparator_noise bench (``make comparator-budget``, 2026-12-21, schematic), which drives the calibration divider from a 0.8 V source and refers every figure to vout. The rppd loads make thermal noise in .noise, which was checked on one 360 um resistor against an ideal resistor of the same value (39.2 against 39.4 nV/rtHz). The StrongARM latch's own offset and noise are divided by the preamp gain of 26 to 54 and are left out.
+The calibration's error budget below is an estimate from the drawn comparator and calibration divider, simulated from their extraction. ngspice has no periodic noise analysis and its devices are silent in transient, so the comparator's noise comes from .noise on its preamp with the latch in reset, in the comparator_noise bench, which drives the extracted calibration divider from a 0.8 V source. The comparator's offset comes from its trip points, in the comparator_trip bench: the comparator alone is clocked at 1 MHz while its input ramps 0.25 mV a decision across 0.75 V, up and then down, and the offset is the mean of the two trips. That offset includes the StrongARM latch and the SR latch, and the hysteresis (0.12 to 0.37 mV over 10 samples at every corner) is at the bench's resolution. The calibration divider's own ratio comes from its tap_ratio row. Every figure is referred to vout (16/15 of the tap) and comes from ``make comparator-budget`` and the CI run, both on 2026-12-21. The rppd loads make thermal noise in .noise, which was checked on one 360 um resistor against an ideal resistor of the same value (39.2 against 39.4 nV/rtHz).
 
 .. list-table::
    :header-rows: 1
@@ -579,26 +581,29 @@ The calibration's error budget below is an estimate. ngspice has no periodic noi
    * - Trim step, truncation to one step below 0.8 V
      - 0 to -3.3 mV
      - 0 to -0.42%
-   * - Preamp and calibration divider offset, 20 samples at tt (sigma 0.61 mV)
-     - 3 sigma 1.8 mV
-     - 0.23%
-   * - Preamp noise, integrated over its 5.7 to 7.0 MHz bandwidth
-     - 76 to 105 uV rms, 3 sigma 0.31 mV
+   * - Comparator offset, 10 samples at each corner (sigma 0.81 / 0.82 / 1.04 mV at tt / ss / ff)
+     - 3 sigma 3.1 mV (ff)
+     - 0.39%
+   * - Calibration divider ratio, 10 samples at each corner (sigma 0.0095%)
+     - 3 sigma 0.23 mV
+     - 0.03%
+   * - Preamp noise, integrated over its 5.8 to 7.1 MHz bandwidth
+     - 77 to 108 uV rms, 3 sigma 0.32 mV
      - 0.04%
    * - Sum, worst case
-     - 5.4 mV
-     - 0.68%
+     - 7.0 mV
+     - 0.87%
 
-The sum is within the specification's 1.5% with room for the OTA's offset drift between calibration and use. The calibrated output measured over 10 samples at each corner lies between 0.7960 and 0.8004 V.
+The sum is within the 1.0% that the calibrated output is held to on the drawn blocks, and within the specification's 1.5%. The offset is now read from the comparator's decisions rather than from the preamp's DC imbalance, so it includes the latch, and it is larger than the earlier schematic estimate (3 sigma 1.8 mV at tt). Over 20 samples at tt the preamp's DC imbalance alone, with the divider, gives sigma 0.54 mV at vout. The preamp gain is 37 / 51 / 25 at tt / ss / ff. The calibrated output measured over 10 samples at each corner lies between 0.7955 and 0.8013 V (CI run), within 0.57% of 0.8 V.
 
 Start-up
 --------
 
-Until the supply monitor's ready rises, the pass gate is clamped one diode drop below vin by two pass fingers. The OTA pulls the gate down while vout is below its target, and the clamp then passes about 60 times the OTA's sink current, more than the 0.1 mA load, so vout rises with the supply ramp and stays below it by the pass device's drop. On the 10 us ramp ready rises at 0.91 to 0.94 V of vin, the static threshold of about 0.90 V plus the comparator's delay (7.1 us into the ramp at ff, 7.7 us at tt and 8.4 us at ss, in scratch runs of the whole circuit). The clamp is then released and the supply-ramp boost adds about 30 uA to the OTA tail for the rest of the ramp. In the same scratch runs vout runs 4 to 8 mV above its final value until the ramp ends and settles within about 1 us. Without mismatch the peak is 0.810 V at tt, 0.815 V at ss, 0.811 V at ff and 0.814 V at ff_wcs_1p32V_85C, and the largest fall below the running maximum before the first comparison is 9.4, 14.1, 8.9 and 11.8 mV (startup bench, extracted core, the run of the Results section). The figures with mismatch are in the Results table.
+Until the supply monitor's ready rises, the pass gate is clamped one diode drop below vin by two pass fingers. The OTA pulls the gate down while vout is below its target, and the clamp then passes about 60 times the OTA's sink current, more than the 0.1 mA load, so vout rises with the supply ramp and stays below it by the pass device's drop. On the 10 us ramp ready rises at 0.91 to 0.94 V of vin, the static threshold of about 0.91 V plus the comparator's delay (7.1 us into the ramp at ff, 7.7 us at tt and 8.4 us at ss, in scratch runs of the whole circuit). The clamp is then released and the supply-ramp boost adds about 30 uA to the OTA tail for the rest of the ramp. In the same scratch runs vout runs 4 to 8 mV above its final value until the ramp ends and settles within about 1 us. Without mismatch the peak is 0.810 V at tt, 0.815 V at ss, 0.811 V at ff and 0.815 V at ff_wcs_1p32V_85C, and the largest fall below the running maximum before the first comparison is 9.5, 14.9, 9.2 and 12.7 mV (startup bench, every block extracted, the run of the Results section). The figures with mismatch are in the Results table.
 
 The state machine does not touch the loop. While rst_n is low it holds code 16, and the output is regulated there for as long as reset lasts. The reset_cycle bench shows this at every corner: rst_n is held until 50 us after the ramp, the search runs, and once calibrated rst_n is taken low for 20 us and released again, so a second search runs.
 
-.. list-table:: reset_cycle bench, extracted core, no mismatch, 0.1 mA (the run of the Results section)
+.. list-table:: reset_cycle bench, every block extracted, no mismatch, 0.1 mA (the run of the Results section)
    :header-rows: 1
 
    * - Figure
@@ -612,30 +617,30 @@ The state machine does not touch the loop. While rst_n is low it holds code 16, 
      - 0.45%
      - 0.47%
    * - Largest distance from 0.8 V during the warm reset
-     - 0.23%
-     - 0.24%
-     - 0.50%
-     - 0.51%
+     - 0.25%
+     - 0.29%
+     - 0.56%
+     - 0.55%
    * - Output after the first search
      - 0.7984 V
      - 0.7982 V
-     - 0.8004 V
-     - 0.8006 V
+     - 0.7970 V
+     - 0.7972 V
    * - Output after the second search
      - 0.7984 V
      - 0.7982 V
-     - 0.8004 V
-     - 0.8006 V
+     - 0.7970 V
+     - 0.7972 V
 
-While reset is held the output sits at its code-16 value, which differs from 0.8 V by the untrimmed error. During the warm reset the code returns to 16 at once, and the output moves by the trim step between the calibrated code (15 at every corner here) and code 16, about 3.2 mV. The two calibrated outputs agree to 0.1 mV, so the second search ends on the same code as the first. Each calibrated figure is read over 2 us from 0.5 us after done rises, so a search that does not end leaves its figure unprinted and fails its row.
+While reset is held the output sits at its code-16 value, which differs from 0.8 V by the untrimmed error. During the warm reset the code returns to 16 at once, and the output moves by the trim steps between the calibrated code (15 at tt and ss, 14 at ff and ff_wcs_1p32V_85C here) and code 16, about 3.3 mV a step. The two calibrated outputs agree to 0.1 mV, so the second search ends on the same code as the first. Each calibrated figure is read over 2 us from 0.5 us after done rises, so a search that does not end leaves its figure unprinted and fails its row.
 
 .. figure:: startup_tt.png
 
-   Start-up and calibration at tt_1p20V_25C, 0.1 mA, extracted core. Generated by ``scripts/plot_startup.py`` (``make plots``) from the startup bench record.
+   Start-up and calibration at tt_1p20V_25C, 0.1 mA, with the core extracted, recorded before the dividers, the comparator and the supply monitor were drawn. Generated by ``scripts/plot_startup.py`` (``make plots``) from the startup bench record.
 
 .. figure:: reset_cycle_tt.png
 
-   Held reset, search, warm reset and second search at tt_1p20V_25C, 0.1 mA, extracted core. Generated by ``scripts/plot_startup.py`` (``make plots``) from the reset_cycle bench record. The dips during each search are the trial codes.
+   Held reset, search, warm reset and second search at tt_1p20V_25C, 0.1 mA, with the core extracted, recorded before the dividers, the comparator and the supply monitor were drawn. Generated by ``scripts/plot_startup.py`` (``make plots``) from the reset_cycle bench record. The dips during each search are the trial codes.
 
 The bias core's own start-up from a clamped zero-current state with the supply up is the bias_restart row. A bench NMOS holds nbias at 0 V through the operating point and is released with a 5 ns edge. The healthy core reaches 0.5 uA within 4 ns of the release at every corner. With its start-up branch left unconnected (the planted fault startup_branch_held_off) the core stays off at ss (under 0.001 uA at the read) and the row fails there. At tt and ff the faulted core still starts, from the off-current of its four ratio units at zero gate voltage (0.8 nA at tt and 30 nA at ff, read from the operating point of the held state), which the PMOS mirror returns into nbias. It reaches 0.5 uA 9.2 us after the release at tt and 0.43 us after it at ff, so the row reads 1.04 and 1.57 uA and passes. These two figures come from scratch runs of the bias_restart deck on a copy of the project with the fault applied, not from a signoff run.
 
@@ -647,7 +652,7 @@ At 0.1 mA and tt the regulator draws 17.0 uA besides the load, with the comparat
 Curves
 ------
 
-The curves below are drawn by scripts/plot_datasheet.py (``make curves``) from the records of the load_step, loop_gain, psrr and model benches and of the trim_sweep deck (benches/curves.toml), all run at tt_1p20V_25C on the extracted core on 2026-12-21. The start-up curve above is drawn by scripts/plot_startup.py (``make plots``).
+The curves below are drawn by scripts/plot_datasheet.py (``make curves``) from the records of the load_step, loop_gain, psrr and model benches and of the trim_sweep deck (benches/curves.toml), all run at tt_1p20V_25C on the extracted core on 2026-12-21, before the dividers, the comparator and the supply monitor were drawn. Their figures at tt moved by less than 1 mV, 0.3 dB or 0.3 degrees in the final CI run. The start-up curve above is drawn by scripts/plot_startup.py (``make plots``).
 
 .. figure:: load_step_tt.png
 
@@ -668,7 +673,7 @@ The curves below are drawn by scripts/plot_datasheet.py (``make curves``) from t
 Layout
 ------
 
-The OTA, the adaptive-bias core and the pass device are drawn by ``scripts/draw_core.py`` (``make layout``) from the kit's own PCells, one device at a time, placed and wired by the script. Each block has its own configuration of kind analog (signoff/ota.toml, signoff/adaptive_bias.toml and signoff/pass_device.toml), which checks DRC, LVS and extraction and holds one row on that block alone. All three ended in SIGNOFF PASS on 2026-12-21, the OTA again after its clamp was cut from 16 fingers to two. The supply monitor is not drawn yet and is simulated from its schematic.
+Every analog block is drawn from the kit's own PCells, one device at a time, and placed and wired by a short gdstk file of its own in layout/ (``make layout``), with the helpers that they share in layout/common.py. Each block has its own configuration of kind analog in signoff/, which checks DRC, LVS and the extraction and holds one row on that block alone. All seven end in SIGNOFF PASS in the CI run of the Results section.
 
 .. list-table::
    :header-rows: 1
@@ -689,22 +694,56 @@ The OTA, the adaptive-bias core and the pass device are drawn by ``scripts/draw_
      - 112.0 x 115.5 um, 413 fF of wiring
      - replica finger at the centre of the 125-finger array, Miller plates over the array, Rc beside the gate
      - array to replica current ratio at 5 mA, 60 to 160: 88.5 / 82.7 / 93.0
+   * - feedback_divider
+     - 156.4 x 66.8 um, 606 fF of wiring
+     - 16 rows of 16 equal segments in one array inside a ring of dummy segments, the two fine units side by side under the pass-gate tree and its inverters, 32 tap wires of 9.2 um each
+     - error of the ratio at code 16 against 15/16, within 0.1%: -0.020 to +0.024% at each corner; smallest and largest step over the 32 codes, 0.5 to 1.5 of vout/256: 0.970 and 1.023 at worst
+   * - cal_divider
+     - 43.3 x 82.1 um, 225 fF of wiring
+     - the 16 units in one row, each the same PCell the same way up, a dummy at each end, and the unit between tap and vout in the middle of the row, with the bottom switch beside it
+     - error of the tap ratio against 15/16, within 0.1%: -0.005 to +0.025% at each corner
+   * - comparator
+     - 75.0 x 85.5 um, 503 fF of wiring
+     - each preamp pair ABBA with dummies, each pair of loads interleaved in 60 um segments, the StrongARM latch, the inverters and the SR latch drawn as one half and its mirror image, the tail units together beside their enable switches
+     - wrong decisions at 3 mV either side of 0.75 V, each after a decision the other way, none allowed: 0 in every sample
+   * - supply_monitor
+     - 65.0 x 84.9 um, 690 fF of wiring
+     - the 14 divider units in one array of 47.5 um segments with dummies, the comparator pair ABBA with dummies, both 1:8 ramp mirrors with their diodes in the middle of the row, the 5 pF MIM above the divider
+     - supply at which ready rises, 0.85 to 1.0 V: 0.907 to 0.917 / 0.893 to 0.904 / 0.916 to 0.925 V, falling again 13 to 19 mV lower
 
-The regulator's benches simulate Magic's extraction of each block with its parallel fingers merged into one instance (``make extracted``). Every estimated wire load left in ip/regulator.spice sits on a net between blocks, which no layout covers, so all of them stay.
+The rows with samples use 10 fixed-seed mismatch samples at each corner, and the figures give the range over them. The regulator's benches simulate Magic's extraction of each block with its parallel fingers merged into one instance (``make extracted``), and the kit's buffer cells from Magic's extraction of the kit's own layout. The estimated wire loads in ip/regulator.spice stand for the wires between blocks, which are not drawn, so they all stay, the 15 fF on fb and on the calibration tap too.
+
+Magic leaves every rppd body as a node of its own, held only by its capacitors (and by signoff's 1e15 Ohm resistor), about 440 of them in the drawn blocks. The kit's rppd model already carries the body's own capacitance to the substrate, so these nodes add only their couplings. They slowed ngspice's default solver 1.7 times in a startup run, so the startup and reset_cycle decks select KLU.
 
 .. figure:: layout_ota.png
 
-   OTA layout, drawn by scripts/draw_core.py.
+   OTA layout, drawn by layout/ota.py.
 
 .. figure:: layout_adaptive_bias.png
 
-   Adaptive-bias core layout, drawn by scripts/draw_core.py.
+   Adaptive-bias core layout, drawn by layout/adaptive_bias.py.
 
 .. figure:: layout_pass_device.png
 
-   Pass device layout, drawn by scripts/draw_core.py. The four Miller plates cover the transistor row.
+   Pass device layout, drawn by layout/pass_device.py. The four Miller plates cover the transistor row.
+
+.. figure:: layout_feedback_divider.png
+
+   Feedback divider layout, drawn by layout/feedback_divider.py. The speed-up capacitors stand to the left of the array.
+
+.. figure:: layout_cal_divider.png
+
+   Calibration divider layout, drawn by layout/cal_divider.py.
+
+.. figure:: layout_comparator.png
+
+   Comparator layout, drawn by layout/comparator.py.
+
+.. figure:: layout_supply_monitor.png
+
+   Supply monitor layout, drawn by layout/supply_monitor.py. The 5 pF MIM covers the divider array.
 
 Open items
 ----------
 
-Two items stand in signoff/pending. The stretch row psrr_1m is unmet by 7.8 dB at ss, because the loop crosses over at 7 to 10 MHz with 5 mA and leaves little gain at 1 MHz. The planted fault startup_branch (the bias core's start-up branch left unconnected) is not caught by bias_startup, because on the extracted layout the bias core starts from its own wiring capacitance during the 10 us ramp at every corner. It stays listed as a miss. The same patch is planted a second time as startup_branch_held_off against the row bias_restart, where a bench clamp holds the core at zero current through the operating point with the supply up and is then released. Without the start-up branch the core stays off at ss (under 0.001 uA), so that entry catches the fault there. At tt and ff the off-current of the core's ratio units starts the faulted core within the run (section Start-up), so the fault is caught at ss only. The other planted faults are caught: boost_mirror by droop, replica_via by LVS of the pass device, core_ratio by bias_startup and sar_keep by logic_bench.
+Two items stand in signoff/pending. The stretch row psrr_1m is unmet by 7.6 dB at ss, because the loop crosses over at 7 to 10 MHz with 5 mA and leaves little gain at 1 MHz. The planted fault startup_branch (the bias core's start-up branch left unconnected) is not caught by bias_startup, because on the extracted layout the bias core starts from its own wiring capacitance during the 10 us ramp at every corner. It stays listed as a miss. The same patch is planted a second time as startup_branch_held_off against the row bias_restart, where a bench clamp holds the core at zero current through the operating point with the supply up and is then released. Without the start-up branch the core stays off at ss (under 0.001 uA), so that entry catches the fault there. At tt and ff the off-current of the core's ratio units starts the faulted core within the run (section Start-up), so the fault is caught at ss only. The other planted faults are caught: boost_mirror by droop, replica_via by LVS of the pass device, core_ratio by bias_startup and sar_keep by logic_bench.

@@ -195,6 +195,86 @@ Drawn core
      - The kit's PCell library writes each preprocessed module to the temporary folder under a fixed name and deletes it after loading. signoff built two faults at once, and one KLayout run deleted the file that the other was reading.
      - Each KLayout run of the layout scripts gets its own temporary folder (TMPDIR, in layout/common.py). Three layout runs started together then all passed.
 
+Drawn dividers, comparator and supply monitor
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - pSD.b failed in the calibration divider's substrate ring.
+     - The ring's side columns stood 0.3 um from its top and bottom rows, which left their p+ implants 0.24 um apart.
+     - The gap is 0.4 um.
+   * - The tap_ratio row ran its samples at tt only, and signoff noted that the resistors were typical in every run.
+     - A row with samples runs at the typical corner unless it names its corners.
+     - Each block's sampled row lists all three corners.
+   * - Every layer of the supply monitor's divider failed DRC off grid.
+     - A 190 um unit drawn as three segments gives segments of 63.33 um, off the 5 nm grid.
+     - Each unit is four segments of 47.5 um. LVS merges the series segments into the schematic's one 190 um resistor.
+   * - pSD.b failed between the supply monitor's PMOS units, and M4.d at its single-via stacks.
+     - At 0.5 um apart the PCells' pSD pieces stood 0.14 um apart, and a single via leaves a Metal4 pad under the least area.
+     - The PMOS units are 0.3 um apart, so the pSD merges, and the Metal4 pads are 0.4 um square.
+   * - The monitor bench stopped with timestep too small at vref in one extracted sample.
+     - vref carried only gate capacitance behind its 10 kOhm.
+     - The bench carries the regulator's estimated wire loads on vref, nbias, nboost and ready.
+   * - A supply ramp to vdd in 100 us read both monitor thresholds about 4 mV late on the extraction.
+     - ready switches within one time step, and the 2 us step limit resolved vin to about 3 mV.
+     - vin climbs at 1 mV/us through the thresholds with a 1 us step limit, which agrees with a 0.2 us run.
+   * - A monitor stuck low, planted on the inverter's NMOS alone in a scratch copy, still passed the row.
+     - The inverter's PMOS still pulled ready up.
+     - The check was planted again with both inverter gates tied, and the run then gave no figure.
+   * - The monitor's own runs took about 3.5 s each, eight times longer than the schematic's.
+     - Magic leaves each rppd body as a net of its own, tied only by capacitors and signoff's 1e15 Ohm resistor, and ngspice's default solver factored these slowly.
+     - The monitor bench selects KLU, with the same figures. A startup run of the whole regulator with the extracted divider took 164 CPU seconds with KLU and 174 with Sparse at tt. The regulator's benches keep the default, because KLU breaks .noise, which the comparator_noise bench uses.
+   * - The monitor's hysteresis is 13 to 19 mV on the extraction, not the 25 mV that its divider ratios give.
+     - Near 0.9 V of supply the comparator pair is short of headroom, so its trip level follows the tap's common mode.
+     - The comments and the datasheet give the measured thresholds. ready still rises between 0.893 and 0.925 V over 10 samples at each corner, and no figure rests on the hysteresis.
+   * - The feedback divider's bench crashed ngspice with free(): invalid size.
+     - A vector made in .control was named fb, as the node vector of the operating point is.
+     - The vector has another name.
+   * - LVS of the feedback divider found 36 rppd against 33, with one vss node on an rppd end.
+     - The dummy segments of each dummy row were linked head to head in series instead of shorted.
+     - Every head of a dummy segment drops to the substrate ring, so LVS drops them as shorted.
+   * - M1.b failed 14 times at the corners of the feedback divider's substrate ring.
+     - The tap PCells' Metal1 stops short of their ends and left notches of 0.16 um.
+     - Each tap is covered by Metal1 over its full length.
+   * - One mismatch sample of the extracted feedback divider sat 20 minutes in gmin stepping at its operating point.
+     - Magic leaves each rppd body as a node held only by capacitors and a 1e15 Ohm resistor, and the matrix was close to singular.
+     - The fb_codes bench sets rshunt=1e13, which moves the ratio at code 16 by about 1 ppm, and sweeps one decoded code in a single dc analysis.
+   * - LVS of the comparator shorted the latch nodes to the SR latch's outputs.
+     - Two abutted fingers of 0.13 um with different gates, drawn in one row by the shared row helper, overlap their Metal1 gate pads.
+     - The latch and SR latch devices are single-finger rows, placed apart far enough for their gate stubs.
+   * - LVS of the comparator found the pair's dummies and strips floating.
+     - The common rail stopped at the jog column, short of the pair row's end.
+     - The rail spans the whole row.
+   * - DRC of the comparator failed M1.d at the foot stack, V2.a, V2.b and M2.b on a latch track, and pSD.b between PMOS units.
+     - The foot stack's gate pads were under 0.09 um2, two Via2 of one net stood 0.14 and 0.39 um apart, and PMOS units 1.2 um apart left a pSD gap.
+     - The pads are 0.36 um wide, the stubs line up or stand 0.41 um apart, and PMOS units are 1.48 um apart.
+   * - The comparator's trip-point deck stopped with timestep too small at inn in 15 of 30 runs, and some decisions at 4 mV were wrong.
+     - The solver stepped across a clock edge in one step of 131 ps and settled the latch on a decision that the input did not make.
+     - Two idle pulse sources put breakpoints from 10 ps to 0.6 ns after every edge, and the clock is driven directly with 0.1 ns edges. Every run since has been clean.
+   * - The trip-point deck read the input 3 mV off, and missed two ff samples in a window of 2.5 mV.
+     - The input was read at the output's edge, where the latch's kickback moved it, and the hysteresis pushed the falling trip out of the window.
+     - The input is read 10 ns before the deciding clock edge, and a second ramp starts just above the rising trip.
+   * - The comparator's decisions leaned towards the previous one by up to 1.7 mV at ff, a hysteresis of 2.6 to 3.4 mV on the extraction, and one ff sample read an offset of 2.93 mV against 3 mV.
+     - The SR latch's NANDs hung on the latch nodes, and the stored state loaded the two nodes unequally.
+     - Equal inverters buffer the latch nodes and drive a NOR pair of the same eight devices. The hysteresis is 0.12 to 0.37 mV at every corner over 10 samples, and the trip points lie within -1.92 and +1.74 mV (comparator_trip bench, extracted).
+   * - The comparator's own row took 12.4 CPU minutes, about 27 s for each of its 30 runs.
+     - The trip-point deck ramps the input 0.25 mV a decision across 8 mV twice, about 54 us of transient.
+     - The row's deck takes four decisions, 3 mV below and above 0.75 V by turns, and counts the wrong ones (2.1 CPU minutes for the whole configuration). The trip-point deck runs outside CI in make comparator-budget, for the datasheet.
+   * - The preamp gain fell from 38.9 to 37.2 at tt once each pair half was drawn as two units of two fingers.
+     - The narrower fingers (10 and 5 um) have less gain in the kit's model than single 40 and 20 um fingers. The load segments add about 0.6%.
+     - Kept. The preamp noise referred to the tap rose from 82 to 91 uV rms on the schematic, still well inside the calibration's budget.
+   * - With every block drawn, the start-up fall at ff_wcs_1p32V_85C rose to 10.7 to 18.5 mV over 10 samples (14.3 mV without mismatch), against 7.2 to 14.8 mV before, so the row startup_fall kept only 1.5 mV of its 20 mV.
+     - Scratch runs swapped one extracted block at a time for its schematic, and then removed groups of the monitor's capacitors. The supply monitor's good track ran the length of its rows beside the sense and ready_n tracks, 19 and 20 fF each. The Miller coupling from ready_n delayed ready, and vout, which rises above 0.8 V under the clamp, peaked higher before the loop took over.
+     - place_row takes an order for its tracks, and good runs nearest the row with a supply track beside it (2.4 fF to sense and to ready_n). The fall at ff_wcs is 12.7 mV without mismatch and 9.0 to 17.0 mV over 10 samples, 1.5 mV above the schematic monitor's. The rest comes from the other couplings of ready_n, 15 fF of it to ready through the inverter's own tracks, and is left.
+   * - With the extracted feedback divider a startup run took 297 CPU seconds at tt, against 134 with the schematic dividers.
+     - The 324 rppd body nodes and their 1243 capacitors slowed the default solver's factoring. Eliminating the body nodes by series combination gave no gain under KLU, nor did grounding every coupling capacitor under 0.1 fF.
+     - The startup and reset_cycle decks select KLU, and a startup run then took 175 CPU seconds at tt with both dividers and the supply monitor extracted.
+
 Model
 -----
 

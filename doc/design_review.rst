@@ -129,6 +129,11 @@ The records of a clean CI run of the drawn core (every corner, 10 samples where 
      - serious
      - The clamp is two pass fingers, so the pass current exceeds the load before the supply is ready, the clamp is released by the supply monitor's ready signal rather than rst_n, and a supply-ramp boost of the OTA tail keeps vout within about 10 mV of 0.8 V for the rest of the ramp.
      - startup bench, own row startup_fall (20 mV at most, 10 samples at tt, ss, ff and ff_wcs), rows startup_peak and startup_peak_crossed
+   * - F6
+     - Every row was labelled schematic by signoff, because the comparator, both dividers and the kit's buffer cells had no layout (CI run of 4333d42).
+     - serious
+     - The comparator, the feedback divider, the calibration divider and the supply monitor, which was added for F9, are drawn with the matching that each needs, one gdstk file a block, and each is signed off on its own configuration of kind analog with one row on that block alone. The regulator's benches simulate their extraction, and the kit's buffer cells from the kit's own layout.
+     - signoff/comparator.toml, signoff/feedback_divider.toml, signoff/cal_divider.toml and signoff/supply_monitor.toml (DRC, LVS and their rows), and the regulator's run, in which no cell is simulated from its schematic
    * - F9
      - With the supply up and rst_n low the clamp passed 68 / 54 / 95 uA at tt / ss / ff against the 0.1 mA load, so vout fell for as long as reset lasted. Only the bench's early release of rst_n bounded the fall.
      - serious

@@ -2,7 +2,7 @@
 
 * supply divider, fourteen 100 kOhm units
 * the tap sits at 6/7 of vin once ready, and two bottom units are shorted until then,
-* so ready rises near 0.91 V and falls 15 to 20 mV lower. the ratios alone would give 25 mV,
+* so ready rises near 0.91 V and falls about 15 mV lower. the ratios alone would give 25 mV,
 * but near 0.9 V of supply the pair is short of headroom and its trip level follows the tap
 xtop1 vin top vss rppd w=0.5u l=190u
 xtop2 top tap vss rppd w=0.5u l=190u

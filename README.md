@@ -1,6 +1,6 @@
 # hutch-vreg
 
-hutch-vreg is an output-capacitorless low-dropout regulator for the always-on domain of a wearable sensor hub, built in IHP SG13G2 with sg13_lv devices only. It delivers 0.8 V at 0.1 to 5 mA from a 1.08 to 1.32 V supply into an on-chip load of 500 pF, and trims its own output at power-up against a 0.75 V reference. A three-current-mirror OTA with an NMOS input pair drives a PMOS pass device. A one-finger replica of the 125-finger pass device feeds its current back into the OTA tail (adaptive current-boost bias), so the tail is a few microamps at light load and grows with the load and during fast steps. Until a supply monitor finds the supply above about 0.90 V, the pass gate is clamped one diode drop below the supply, and while the supply ramps the monitor adds a boost to the OTA tail, so the output rises with the ramp and never falls back. The output is regulated whenever the supply is up, however long the power-on reset lasts. A state machine trims the feedback divider by a successive-approximation search at start-up, then powers the comparator down.
+hutch-vreg is an output-capacitorless low-dropout regulator for the always-on domain of a wearable sensor hub, built in IHP SG13G2 with sg13_lv devices only. It delivers 0.8 V at 0.1 to 5 mA from a 1.08 to 1.32 V supply into an on-chip load of 500 pF, and trims its own output at power-up against a 0.75 V reference. A three-current-mirror OTA with an NMOS input pair drives a PMOS pass device. A one-finger replica of the 125-finger pass device feeds its current back into the OTA tail (adaptive current-boost bias), so the tail is a few microamps at light load and grows with the load and during fast steps. Until a supply monitor finds the supply above about 0.91 V, the pass gate is clamped one diode drop below the supply, and while the supply ramps the monitor adds a boost to the OTA tail, so the output rises with the ramp and never falls back. The output is regulated whenever the supply is up, however long the power-on reset lasts. A state machine trims the feedback divider by a successive-approximation search at start-up, then powers the comparator down.
 
 ## Block diagram
 
@@ -30,44 +30,49 @@ hutch-vreg is an output-capacitorless low-dropout regulator for the always-on do
 
 ## Results
 
-Every figure below comes from `signoff run signoff/hutch_vreg.toml` on 2026-12-21, the run that `make check` makes. The OTA, the adaptive-bias core and the pass device are simulated from their extracted layouts (capacitance only), and the dividers, the comparator, the supply monitor and the logic's buffer cells from their schematics, with estimated wire loads on the nets between blocks. signoff's own table marks every row "schematic" because those blocks have no layout. The typical column is tt_1p20V_25C. The worst is over tt_1p20V_25C, ss_1p08V_m20C and ff_1p32V_85C, and ff_wcs_1p32V_85C (fast MOS against wcs passives) where a row runs there. Rows with samples use 10 fixed-seed mismatch samples at each corner. The datasheet has every corner, the crossings, the margins over load and the calibration's error budget.
+Every figure below comes from `signoff run signoff/hutch_vreg.toml` on 2026-12-21, the run that `make check` makes. Every analog block is simulated from its extracted layout (capacitance only) and the logic's buffer cells from the kit's own layout, with estimated wire loads on the nets between blocks, which are not drawn. The typical column is tt_1p20V_25C. The worst is over tt_1p20V_25C, ss_1p08V_m20C and ff_1p32V_85C, and ff_wcs_1p32V_85C (fast MOS against wcs passives) where a row runs there. Rows with samples use 10 fixed-seed mismatch samples at each corner. The datasheet has every corner, the crossings, the margins over load and the calibration's error budget.
 
 | Row | Limit | Typical | Worst | Bench | Source |
 |---|---|---|---|---|---|
-| function_typical | 0.788 to 0.812 V | 0.7983 V | (typical only) | startup | extracted core |
-| function_corners | 0.788 to 0.812 V | 0.7983 V | 0.7981 V (ss) | startup | extracted core |
-| calibrated_output | 0.788 to 0.812 V | 0.7971 to 0.8005 V | 0.7958 V (ff) | startup, samples | extracted core |
-| untrimmed_error | printed | -0.15 to +0.47% | +0.71% (ff) | startup, samples | extracted core |
-| droop | 0.2 V at most | 0.135 V | 0.160 V (ff) | load_step | extracted core |
-| phase_margin | 45 deg at least | 63.7 deg (0.1 mA), 84.3 deg (5 mA) | 56.4 deg (ff, 0.1 mA) | loop_gain | extracted core |
-| quiescent | 60 uA at most | 17.0 uA | (typical only) | startup | extracted core |
-| psrr_1k | 40 dB at least | 48.9 dB | 48.2 dB (ss) | psrr | extracted core |
-| psrr_1k_low_supply (own row) | 40 dB at least | | 46.9 dB (ff at 1.08 V) | psrr | extracted core |
-| calibration_cycles | 40 at most | 30 to 31 | 31 | startup, samples | extracted core |
-| startup_peak | 0.88 V at most | 0.807 to 0.830 V | 0.833 V (ff) | startup, samples | extracted core |
-| startup_peak_crossed (own row) | 0.88 V at most | | 0.832 V (ff_wcs) | startup, samples | extracted core |
-| startup_fall (own row) | 20 mV at most | 6.3 to 12.1 mV | 14.8 mV (ss, ff_wcs) | startup, samples | extracted core |
-| reset_held (own row) | 1.5% at most | 0.21% | 0.47% (ff_wcs) | reset_cycle | extracted core |
-| reset_warm (own row) | 1.5% at most | 0.23% | 0.51% (ff_wcs) | reset_cycle | extracted core |
-| reset_calibrated_first, reset_calibrated_second (own rows) | 0.788 to 0.812 V | 0.7984 V | 0.7982 V (ss) | reset_cycle | extracted core |
-| model_droop | 15% at most | 3.0% | 5.3% (ff) | model | model against extracted core |
-| psrr_1m (stretch) | 20 dB at least | 14.3 dB | 12.2 dB (ss), unmet | psrr | extracted core |
-| bias_startup | 0.5 uA at least | 1.04 uA | 0.69 uA (ss) | bias_start | extracted core |
-| bias_restart (own row) | 0.5 uA at least | 1.04 uA | 0.69 uA (ss) | bias_restart | extracted core |
+| function_typical | 0.788 to 0.812 V | 0.7983 V | (typical only) | startup | extracted |
+| function_corners | 0.788 to 0.812 V | 0.7983 V | 0.7970 V (ff) | startup | extracted |
+| calibrated_output | 0.788 to 0.812 V | 0.7955 to 0.8011 V | 0.7955 V (tt) | startup, samples | extracted |
+| untrimmed_error | printed | -0.02 to +0.66% | +0.92% (ff) | startup, samples | extracted |
+| droop | 0.2 V at most | 0.135 V | 0.160 V (ff) | load_step | extracted |
+| phase_margin | 45 deg at least | 63.5 deg (0.1 mA), 84.2 deg (5 mA) | 56.1 deg (ff, 0.1 mA) | loop_gain | extracted |
+| quiescent | 60 uA at most | 17.0 uA | (typical only) | startup | extracted |
+| psrr_1k | 40 dB at least | 48.9 dB | 48.2 dB (ss) | psrr | extracted |
+| psrr_1k_low_supply (own row) | 40 dB at least | | 46.9 dB (ff at 1.08 V) | psrr | extracted |
+| calibration_cycles | 40 at most | 30 | 31 | startup, samples | extracted |
+| startup_peak | 0.88 V at most | 0.808 to 0.831 V | 0.831 V (tt) | startup, samples | extracted |
+| startup_peak_crossed (own row) | 0.88 V at most | | 0.820 V (ff_wcs) | startup, samples | extracted |
+| startup_fall (own row) | 20 mV at most | 6.1 to 12.5 mV | 17.0 mV (ff_wcs) | startup, samples | extracted |
+| reset_held (own row) | 1.5% at most | 0.21% | 0.47% (ff_wcs) | reset_cycle | extracted |
+| reset_warm (own row) | 1.5% at most | 0.25% | 0.56% (ff) | reset_cycle | extracted |
+| reset_calibrated_first, reset_calibrated_second (own rows) | 0.788 to 0.812 V | 0.7984 V | 0.7970 V (ff) | reset_cycle | extracted |
+| model_droop | 15% at most | 3.5% | 5.7% (ff) | model | model against the extracted blocks |
+| psrr_1m (stretch) | 20 dB at least | 14.5 dB | 12.4 dB (ss), unmet | psrr | extracted |
+| bias_startup | 0.5 uA at least | 1.04 uA | 0.69 uA (ss) | bias_start | extracted |
+| bias_restart (own row) | 0.5 uA at least | 1.04 uA | 0.69 uA (ss) | bias_restart | extracted |
 | logic_bench | 0 failures | 0 | (no corner) | logic | logic in Icarus, with the model set from the blocks at tt through d_cosim |
 | logic_setup_slack | 0 ns at least | 798.655 ns | (worst of slow and fast) | flow | routed logic |
 | logic_hold_slack | 0 ns at least | 0.178 ns | (worst of slow and fast) | flow | routed logic |
 | logic_route_violations | 0 at most | 0 | (no corner) | flow | routed logic |
 
-The drawn blocks have their own configurations of kind analog, which check DRC, LVS and the extraction and hold one row each on the block alone. All three end in `SIGNOFF PASS`.
+Every analog block is drawn and has its own configuration of kind analog, which checks DRC, LVS and the extraction and holds its rows on the block alone. All seven end in `SIGNOFF PASS`. Rows with samples use 10 fixed-seed mismatch samples at each corner.
 
 | Configuration | Row | Limit | tt / ss / ff (extracted) | Size |
 |---|---|---|---|---|
 | signoff/ota.toml | ota_gain, DC gain into the pass gate at 5 mA | 42 dB at least | 47.3 / 48.6 / 45.3 dB | 72.3 x 60.9 um |
 | signoff/adaptive_bias.toml | core_current after a 10 us ramp | 0.5 to 3 uA | 1.04 / 0.69 / 1.60 uA | 70.3 x 44.7 um |
 | signoff/pass_device.toml | replica_ratio at 5 mA | 60 to 160 | 88.5 / 82.7 / 93.0 | 112.0 x 115.5 um |
+| signoff/feedback_divider.toml | fb_ratio_16, error against 15/16 at code 16, samples | within 0.1% | -0.020 to +0.024% at each corner | 156.4 x 66.8 um |
+| | fb_step_min and fb_step_max over the 32 codes, samples | 0.5 to 1.5 of vout/256 | 0.970 to 1.023 at each corner | |
+| signoff/cal_divider.toml | tap_ratio, error against 15/16, samples | within 0.1% | -0.005 to +0.025% at each corner | 43.3 x 82.1 um |
+| signoff/comparator.toml | comparator_decisions, wrong decisions 3 mV either side of 0.75 V, samples | 0 | 0 at each corner | 75.0 x 85.5 um |
+| signoff/supply_monitor.toml | ready_threshold, supply at which ready rises, samples | 0.85 to 1.0 V | 0.907 to 0.917 / 0.893 to 0.904 / 0.916 to 0.925 V | 65.0 x 84.9 um |
 
-The regulator's run ended in `SIGNOFF OPEN`. Two items stand in `signoff/pending`: the unmet stretch row psrr_1m, and the planted fault startup_branch, which bias_startup does not catch because the bias core starts from its own wiring capacitance during the supply ramp on the extracted layout. The same patch, planted again against the row bias_restart (a bench clamp holds the core at zero current with the supply up and is then released), is caught at ss. At tt and ff the off-current of the core's ratio units restarts the faulted core within that run. The faults boost_mirror (caught by droop), core_ratio (caught by bias_startup), replica_via (caught by LVS of the pass device) and sar_keep (caught by the logic bench) are caught. The model's droop lies 3.0 to 5.3% under the transistors' at the four corners, and with the boost-mirror fault it moves with them (0.178 against 0.179 V at tt). `.ci/run` on a clean clone took 29.7 minutes on 8 cores and 187 CPU minutes (184 user, 3 system), 25.7 minutes of it in the regulator's benches and 1.9 in its planted faults. One startup run takes about 2.9 minutes on the extracted core and one reset_cycle run about 7.2, and the model bench about one minute at each corner. The four reset_cycle runs start after the 44 startup runs and end the run. On a machine with 2 cores the same run takes about 95 minutes.
+The regulator's run ended in `SIGNOFF OPEN`. Two items stand in `signoff/pending`: the unmet stretch row psrr_1m, and the planted fault startup_branch, which bias_startup does not catch because the bias core starts from its own wiring capacitance during the supply ramp on the extracted layout. The same patch, planted again against the row bias_restart (a bench clamp holds the core at zero current with the supply up and is then released), is caught at ss. At tt and ff the off-current of the core's ratio units restarts the faulted core within that run. The faults boost_mirror (caught by droop), core_ratio (caught by bias_startup), replica_via (caught by LVS of the pass device) and sar_keep (caught by the logic bench) are caught. The model's droop lies 3.5 to 5.7% under the transistors' at the four corners, and with the boost-mirror fault it moved with them in the earlier run with the core drawn (0.178 against 0.179 V at tt). `.ci/run` on a clean clone of the final commit took 42.6 minutes on 8 cores and 291 CPU minutes (287 user, 4 system), 35.1 minutes of it in the regulator's benches and 4.5 in its planted faults, which is over the aim of 30 minutes and about 200 CPU minutes. The run before it, on a clone whose only differences are the supply monitor's track order and its bench's shunt, took 29.4 minutes and 190 CPU minutes (187 user, 3 system), 23.0 minutes of it in the regulator's benches. The machine's speed varied over the day: a startup deck of the earlier design took 170 CPU seconds alone in the morning and 194 seconds alone after the final run, and the final startup deck 241 seconds alone after it. The 44 startup runs (about 4.3 CPU minutes each in the final run) and the four reset_cycle runs (about 11 each) set the total. On a machine with 2 cores the final run would take about 146 minutes and the one before it about 95.
 
 ## Set-up and use
 
@@ -76,9 +81,9 @@ The project needs the tools of the machine image: ngspice 45 with the IHP SG13G2
 | Command | What it does |
 |---|---|
 | `make` | builds the model and the trim logic, draws and extracts the core, and runs the whole regulator starting up and calibrating at the typical corner (`signoff sim signoff/hutch_vreg.toml startup --corner tt_1p20V_25C`), printing its figures |
-| `make check` | builds everything from source (the model, the logic, synthesis, the dividers, the three layouts and their extraction), runs the project's own tests, signs off the three drawn blocks and then the regulator (`signoff run` on each configuration in `signoff/`), and prints the open items; `.ci/run` installs the packages and calls it |
-| `make layout` | draws the OTA, the bias core and the pass device into `build/gds` (`make layout-png` also redraws their pictures in `doc/`) |
-| `make crossings`, `make margins`, `make comparator-budget` | runs outside CI, recorded in the datasheet: each block's shortest bench at the crossings of the specification's ranges, the loop gain from 0.1 to 5 mA, and the comparator's noise and offset |
+| `make check` | builds everything from source (the model, the logic, synthesis, the dividers, the seven layouts and their extraction), runs the project's own tests, signs off the seven drawn blocks and then the regulator (`signoff run` on each configuration in `signoff/`), and prints the open items; `.ci/run` installs the packages and calls it |
+| `make layout` | draws the seven analog blocks into `build/gds` (`make layout-png` also redraws their pictures in `doc/`) |
+| `make crossings`, `make margins`, `make comparator-budget` | runs outside CI, recorded in the datasheet: each block's shortest bench at the crossings of the specification's ranges, the loop gain from 0.1 to 5 mA, and the comparator's noise, preamp offset and trip points |
 | `make plots` | runs the startup and reset_cycle benches at the typical corner and redraws `doc/startup_tt.png` and `doc/reset_cycle_tt.png` |
 | `make curves` | runs the load_step, loop_gain, psrr and model benches and the trim sweep at the typical corner and redraws the datasheet's curves |
 | `make model-records` | runs the model bench at the typical corner, then the long load-step records and the calibration over the whole trim range on the model, and writes `doc/model_records.rst` |
@@ -88,11 +93,11 @@ The project needs the tools of the machine image: ngspice 45 with the IHP SG13G2
 
 | Path | Contents |
 |---|---|
-| `ip/` | one SPICE subcircuit a block (ota, adaptive_bias, pass_device, supply_monitor, feedback_divider, cal_divider, comparator), and `regulator.spice`, the analog top with estimated wire loads |
+| `ip/` | one SPICE subcircuit a block (ota, adaptive_bias, pass_device, supply_monitor, feedback_divider, cal_divider, comparator), and `regulator.spice`, the analog top with estimated wire loads on the nets between blocks |
 | `rtl/sar_trim.sv` | the start-up trim state machine |
 | `model/regulator.va` | the regulator's Verilog-A model, compiled by OpenVAF |
 | `flow/` | the OpenROAD flow script of the trim logic, its configuration, constraints and notes |
-| `benches/` | ngspice decks: startup, reset_cycle, load_step, loop_gain, psrr, bias_start, bias_restart and comparator_noise for the regulator, ota_gain, bias_core and pass_ratio for the drawn blocks alone, with `fixtures.spice` (the 500 pF load and the idle trim code), `logic_io.spice`, which runs the state machine through d_cosim and Icarus behind kit standard cells, `sar_trim_reset.sv`, the Icarus reset test, `model/`, the model bench's characterisation decks and the long records' deck, `trim_sweep.sp`, and `crossings.toml` and `curves.toml`, the configurations run by `make crossings` and `make curves` |
+| `benches/` | ngspice decks: startup, reset_cycle, load_step, loop_gain, psrr, bias_start, bias_restart and comparator_noise for the regulator, ota_gain, bias_core, pass_ratio, fb_codes, cal_ratio, comparator_decisions and monitor_threshold for the drawn blocks alone, comparator_trip with its configuration `comparator_trip.toml` for `make comparator-budget`, with `fixtures.spice` (the 500 pF load and the idle trim code), `logic_io.spice`, which runs the state machine through d_cosim and Icarus behind kit standard cells, `sar_trim_reset.sv`, the Icarus reset test, `model/`, the model bench's characterisation decks and the long records' deck, `trim_sweep.sp`, and `crossings.toml` and `curves.toml`, the configurations run by `make crossings` and `make curves` |
 | `layout/` | one gdstk file a drawn block, which draws it from the kit's own PCells into `build/gds/` (`make layout`), and `common.py`, the device and wiring helpers that they share |
 | `scripts/` | `merge_fingers.py`, which folds the parallel fingers of an extracted netlist into one instance, the divider netlist generator (`ip/feedback_divider.spice` and `ip/cal_divider.spice` are its output, checked by `make check`), the startup bench's waveform figures, the model bench, the long records, the logic bench, the flow's figures and the datasheet plots |
 | `tests/` | tests of the project's own measurement and netlist code, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
