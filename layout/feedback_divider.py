@@ -6,10 +6,8 @@ import sys
 
 import gdstk
 
-from common import (CONT, GATPOLY, METAL1, METAL2, METAL3, NWELL, TOPMETAL1, VIA1, check_stubs, geometry, label, main,
-                    metal3_track, rectangle, shapes, turned, via1, via2)
-
-METAL5 = (67, 0)
+from common import (CONT, GATPOLY, METAL1, METAL2, METAL3, METAL5, NWELL, TOPMETAL1, VIA1, check_stubs, geometry,
+                    label, main, metal3_track, rectangle, shapes, turned, via1, via2)
 
 UNITS = 16
 SEGMENTS = 16

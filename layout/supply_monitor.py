@@ -7,10 +7,8 @@ import sys
 
 import gdstk
 
-from common import (METAL1, METAL2, METAL3, METAL4, NWELL, ROW_GAP, TOPMETAL1, VIA1, VIA2, main, place_row,
+from common import (METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, ROW_GAP, TOPMETAL1, VIA1, VIA2, main, place_row,
                     place_tap, rectangle, shapes, straps, terminals, track, turned, via)
-
-METAL5 = (67, 0)
 
 STRAP_PITCH = 0.8
 NMOS_SPACE = 0.5
