@@ -18,11 +18,11 @@ vsupply vin 0 pwl(0 0 10u {vdd})
 vreference vref_source 0 dc 0.75
 rreference vref_source vref 10k
 
-* clock, and a reset held 50 us past the ramp, then low again for 20 us once calibrated
+* clock, and a reset held 50 us past the ramp, then low again for 20 us from 4.25 us after done
 * the reset edges sit a quarter period from the clock edges
 vclock clk_source 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
 rclock clk_source clk 1k
-vreset rst_source 0 pwl(0 0 60.25u 0 60.26u {vdd} 92.25u {vdd} 92.26u 0 112.25u 0 112.26u {vdd})
+vreset rst_source 0 pwl(0 0 60.25u 0 60.26u {vdd} 82.75u {vdd} 82.76u 0 102.75u 0 102.76u {vdd})
 rreset rst_source rst_n 1k
 
 xlogic vin 0 clk rst_n cal_out trim0 trim1 trim2 trim3 trim4 cal_en cal_clk done sar_io
@@ -33,9 +33,11 @@ xload vout 0 output_load
 vload_sense vout load 0
 bload load 0 i={iload}*tanh(max(v(load), 0)/0.05)
 
-* the print step also bounds the time step, and 40 ns ran a fifth to a quarter faster than 10 ns
-* with every figure at tt within 0.1 mV
-.tran 40n 145u
+* most of this run is held at one code, and a 100 ns step limit ran 12% faster than 40 ns with
+* every figure at tt within 0.01 mV
+* each done comes 18 us after the release, and scripts/startup_figures.py reads the calibrated
+* output from 2 to 4 us after it
+.tran 40n 126u 0 100n
 
 * held from 5 us after the ramp until the first release
 .meas tran held_high max v(vout) from=15u to=60.25u
@@ -43,8 +45,8 @@ bload load 0 i={iload}*tanh(max(v(load), 0)/0.05)
 .meas tran held_error_pct param='max(held_high - 0.8, 0.8 - held_low) / 0.8 * 100'
 
 * warm reset, from its falling edge to its release
-.meas tran warm_high max v(vout) from=92.25u to=112.25u
-.meas tran warm_low min v(vout) from=92.25u to=112.25u
+.meas tran warm_high max v(vout) from=82.75u to=102.75u
+.meas tran warm_low min v(vout) from=82.75u to=102.75u
 .meas tran warm_error_pct param='max(warm_high - 0.8, 0.8 - warm_low) / 0.8 * 100'
 
 .control
@@ -52,23 +54,10 @@ set num_threads=1
 save v(vout) v(rst_n) v(done)
 run
 
-* calibrated output over 2 us from 0.5 us after each rise of done, so a search
-* that never ends leaves its figure unprinted
-meas tran done_first when v(done)=0.5 rise=1
-meas tran done_second when v(done)=0.5 rise=2
-let first_from = done_first + 0.5u
-let first_to = done_first + 2.5u
-let second_from = done_second + 0.5u
-let second_to = done_second + 2.5u
-meas tran vout_cal_first avg v(vout) from=$&first_from to=$&first_to
-meas tran vout_cal_second avg v(vout) from=$&second_from to=$&second_to
-let first_done_us = done_first * 1e6
-let second_done_us = done_second * 1e6
-print first_done_us second_done_us
-
 set wr_singlescale
 set wr_vecnames
 wrdata reset_cycle.dat v(vout) v(rst_n) v(done)
+rusage time tranpoints
 * quit here, because batch mode would run the analysis a second time and the
 * co-simulated logic cannot be run twice
 quit

@@ -1,7 +1,7 @@
 module sar_trim_reset;
 
     localparam logic [4:0] RESET_CODE = 5'd16;
-    localparam int DONE_CYCLE = 30;
+    localparam int DONE_CYCLE = 19;
     localparam int CYCLES_AFTER_DONE = 4;
 
     logic       clk = 1'b0;
@@ -138,7 +138,7 @@ module sar_trim_reset;
         // a short reset pulse in the middle of a search
         target = 5'd27;
         release_reset();
-        repeat (15) @(posedge clk);
+        repeat (DONE_CYCLE / 2) @(posedge clk);
         #250;
         rst_n = 1'b0;
         #2;

@@ -34,12 +34,10 @@ bload load 0 i={iload}*tanh(max(v(load), 0)/0.05)
 
 * the print step also bounds the time step, and 40 ns ran a fifth to a quarter faster than 10 ns
 * with every figure at tt within 0.1 mV
-.tran 40n 56u
-.meas tran vout_cal avg v(vout) from=50u to=54u
-.meas tran vout_peak max v(vout) from=0 to=56u
-.meas tran supply_current avg i(vsupply) from=50u to=54u
-.meas tran load_current avg i(vload_sense) from=50u to=54u
-.meas tran iq_ua param='(-supply_current - load_current)*1e6'
+* done comes at about 28.5 us, and the calibrated output and the quiescent current are read
+* from 2 to 4 us after it by scripts/startup_figures.py
+.tran 40n 33u
+.meas tran vout_peak max v(vout)
 
 .control
 set num_threads=1
@@ -47,7 +45,8 @@ save v(vout) v(vin) v(rst_n) v(clk) v(cal_clk) v(done) v(trim4) v(trim3) v(trim2
 run
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat v(vout) v(vin) v(rst_n) v(clk) v(cal_clk) v(done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+wrdata startup.dat v(vout) v(vin) v(rst_n) v(clk) v(cal_clk) v(done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vsupply) i(vload_sense)
+rusage time tranpoints
 * quit here, because batch mode would run the analysis a second time and the
 * co-simulated logic cannot be run twice
 quit

@@ -9,9 +9,16 @@ module sar_trim (
 );
 
     localparam logic [4:0] RESET_CODE = 5'b10000;
-    localparam int SETTLE_CYCLES = 8;
-    localparam int BIAS_CYCLES = 2;
-    localparam int CYCLES_PER_BIT = 4;
+
+    // each wait is 1.5 times the trim_settle bench's settling at its slowest corner or more
+    // settle: vout is within a tenth of a code 2.75 us after the supply ramp ends (tt), and rst_n may
+    // rise as the ramp ends, so the first strobe comes 5 cycles or more after the release
+    // bias: the comparator and the tap settle within 0.95 us of cal_en (ff_wcs), inside the first bit
+    // per bit: vout and the tap settle within 1.30 us of a trim step (ff_wcs), and the strobe comes
+    // 2 cycles after the step
+    localparam int SETTLE_CYCLES = 4;
+    localparam int BIAS_CYCLES = 0;
+    localparam int CYCLES_PER_BIT = 3;
     localparam int SEARCH_START = SETTLE_CYCLES + BIAS_CYCLES;
     localparam int LAST_CYCLE = SEARCH_START + 5 * CYCLES_PER_BIT;
 
@@ -24,10 +31,10 @@ module sar_trim (
     // edge number of the clock edge being taken, counted from reset release
     assign next_cycle = cycle + 5'd1;
 
-    // strobe on the third cycle after a bit is set, decide one cycle later
+    // strobe on the last cycle of a bit, decide one cycle later
     assign strobe_edge = (next_cycle > SEARCH_START)
                       && (next_cycle < LAST_CYCLE)
-                      && ((next_cycle - SEARCH_START) % CYCLES_PER_BIT == 3);
+                      && ((next_cycle - SEARCH_START) % CYCLES_PER_BIT == CYCLES_PER_BIT - 1);
     assign decide_edge = (next_cycle > SEARCH_START)
                       && ((next_cycle - SEARCH_START) % CYCLES_PER_BIT == 0);
 

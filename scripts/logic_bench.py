@@ -16,7 +16,7 @@ import model_bench
 
 TARGET_VOLTS = 0.8
 CODES = 32
-DONE_CYCLE = 30
+DONE_CYCLE = 19
 CYCLES_AFTER_DONE = 3
 
 # an offset of 0.8 V / 256 moves the right code by one

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Figures of the startup bench that ngspice's .meas cannot give, read from its record of the trim search."""
+"""Figures of the startup and reset_cycle benches that ngspice's .meas cannot give, read from their records
+of the trim search, with every window taken from the rise of done."""
 
 import argparse
 import math
@@ -8,8 +9,10 @@ from pathlib import Path
 
 NOMINAL = 0.8
 BAND = 0.001
-WINDOW = (50e-6, 54e-6)
 UNTRIMMED_WINDOW = 200e-9
+
+# the last trial and cal_en falling at done settle within 1.3 us (trim_settle bench, ff_wcs)
+AFTER_DONE = (2e-6, 4e-6)
 
 
 class BadRecord(Exception):
@@ -68,7 +71,8 @@ def crossings(time, signal, level, rising=True):
 
 def mean_between(time, signal, start, stop):
     if not time[0] <= start < stop <= time[-1]:
-        raise BadRecord(f"window {start:g} to {stop:g} s lies outside the record")
+        raise BadRecord(f"window {start * 1e6:.3f} to {stop * 1e6:.3f} us lies outside the record, "
+                        f"{time[0] * 1e6:.3f} to {time[-1] * 1e6:.3f} us")
     area, points = 0.0, list(zip(time, signal))
     for (t0, v0), (t1, v1) in zip(points, points[1:]):
         low, high = max(t0, start), min(t1, stop)
@@ -96,6 +100,10 @@ def settled_at(time, signal, target, band):
     return t0 + (edge - v0) / (v1 - v0) * (t1 - t0)
 
 
+def after_done(time, signal, done):
+    return mean_between(time, signal, done + AFTER_DONE[0], done + AFTER_DONE[1])
+
+
 def figures(record):
     time = record["time"]
     vout = column(record, "vout")
@@ -110,6 +118,9 @@ def figures(record):
         raise BadRecord(f"done rises {len(done)} times after reset release, not once")
     if column(record, "done")[-1] <= half:
         raise BadRecord("done is low at the end of the record")
+    calibrated = after_done(time, vout, done[0])
+    supply_current = after_done(time, column(record, "i(vsupply)"), done[0])
+    load_current = after_done(time, column(record, "i(vload_sense)"), done[0])
     if len(strobe) != 5:
         raise BadRecord(f"cal_clk rises {len(strobe)} times after reset release, not 5")
 
@@ -124,7 +135,6 @@ def figures(record):
     if len(periods) < 4:
         raise BadRecord("fewer than five clock edges")
     period = sorted(periods)[len(periods) // 2]
-    calibrated = mean_between(time, vout, *WINDOW)
     settled = settled_at(time, vout, calibrated, BAND)
     if settled < reset[0]:
         raise BadRecord(f"vout settles at {settled * 1e6:.3f} us, before reset release at {reset[0] * 1e6:.3f} us")
@@ -141,6 +151,8 @@ def figures(record):
         fall = max(fall, peak - value)
 
     return {
+        "vout_cal": calibrated,
+        "iq_ua": (-supply_current - load_current) * 1e6,
         "cal_cycles": cycles,
         "settle_us": (settled - reset[0]) * 1e6,
         "untrimmed_error_pct": (untrimmed - NOMINAL) / NOMINAL * 100,
@@ -149,18 +161,44 @@ def figures(record):
     }
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("record", help="wrdata output with one time column and named vectors")
-    args = parser.parse_args(argv)
+def reset_figures(record):
+    """Calibrated output after each search of the reset_cycle record, each rise of done after a rise of rst_n."""
+    time = record["time"]
+    half = max(column(record, "rst_n")) / 2
+    releases = crossings(time, column(record, "rst_n"), half)
+    done = crossings(time, column(record, "done"), half)
+    if len(releases) != 2 or len(done) != 2:
+        raise BadRecord(f"rst_n rises {len(releases)} times and done {len(done)} times, not twice each")
+    if not releases[0] < done[0] < releases[1] < done[1]:
+        raise BadRecord("done does not rise once after each release of rst_n")
+    vout = column(record, "vout")
+    return {
+        "vout_cal_first": after_done(time, vout, done[0]),
+        "vout_cal_second": after_done(time, vout, done[1]),
+        "first_done_us": done[0] * 1e6,
+        "second_done_us": done[1] * 1e6,
+    }
+
+
+def report(program, compute):
+    """Print the figures as name = value, or the record's fault on stderr with exit status 1."""
     try:
-        found = figures(read_record(args.record))
+        found = compute()
     except (BadRecord, OSError) as error:
-        print(f"startup_figures: {error}", file=sys.stderr)
+        print(f"{program}: {error}", file=sys.stderr)
         return 1
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("record", help="wrdata output with one time column and named vectors")
+    parser.add_argument("--reset-cycle", action="store_true", help="the record is the reset_cycle bench's")
+    args = parser.parse_args(argv)
+    measure = reset_figures if args.reset_cycle else figures
+    return report("startup_figures", lambda: measure(read_record(args.record)))
 
 
 if __name__ == "__main__":

@@ -31,7 +31,7 @@ def edge(cycle):
     return FIRST_EDGE + (cycle + 1) * PERIOD
 
 
-def search_dump(final_code=12, done_cycle=30, cycles_after=3, extra=()):
+def search_dump(final_code=12, done_cycle=bench.DONE_CYCLE, cycles_after=3, extra=()):
     changes = {}
 
     def at(time, name, value):
@@ -42,7 +42,7 @@ def search_dump(final_code=12, done_cycle=30, cycles_after=3, extra=()):
         at(edge(cycle) + PERIOD // 2, "clk", 0)
     at(edge(-1) + DELAY, "trim4", 1)
     at(RELEASE, "rst_n", 1)
-    at(edge(8) + DELAY, "cal_en", 1)
+    at(edge(4) + DELAY, "cal_en", 1)
     for bit in range(5):
         if (final_code >> bit) & 1 != (16 >> bit) & 1:
             at(edge(done_cycle) + DELAY, f"trim{bit}", (final_code >> bit) & 1)
@@ -63,7 +63,7 @@ def search_dump(final_code=12, done_cycle=30, cycles_after=3, extra=()):
 def test_dump_of_a_search_gives_its_edges():
     signals = bench.parse_vcd(search_dump())
     assert bench.rises(signals["rst_n"]) == [RELEASE]
-    assert bench.rises(signals["done"]) == [edge(30) + DELAY]
+    assert bench.rises(signals["done"]) == [edge(bench.DONE_CYCLE) + DELAY]
     assert bench.value_at(signals["trim4"], edge(-1) + DELAY - 1) == "0"
     assert bench.value_at(signals["trim4"], edge(-1) + DELAY) == "1"
 
@@ -81,21 +81,21 @@ def test_garbled_dump_fails():
 
 def test_known_search():
     record = bench.measure_search(bench.parse_vcd(search_dump()))
-    assert record == bench.SearchRecord(reset_values=True, unknown_output=False, done_cycle=30,
+    assert record == bench.SearchRecord(reset_values=True, unknown_output=False, done_cycle=bench.DONE_CYCLE,
                                         final_code=12, held=True, cal_en_low=True)
     assert bench.judge_search(record, ideal_table(0.01015625)) == []
 
 
 def test_late_search_off_by_two_fails_twice():
-    record = bench.measure_search(bench.parse_vcd(search_dump(final_code=15, done_cycle=31)))
-    assert record.done_cycle == 31
+    record = bench.measure_search(bench.parse_vcd(search_dump(final_code=15, done_cycle=bench.DONE_CYCLE + 1)))
+    assert record.done_cycle == bench.DONE_CYCLE + 1
     assert record.final_code == 15
     assert bench.judge_search(record, ideal_table(0.01015625)) == ["code", "done cycle"]
 
 
 def test_early_search_fails():
-    record = bench.measure_search(bench.parse_vcd(search_dump(done_cycle=29)))
-    assert record.done_cycle == 29
+    record = bench.measure_search(bench.parse_vcd(search_dump(done_cycle=bench.DONE_CYCLE - 1)))
+    assert record.done_cycle == bench.DONE_CYCLE - 1
     assert bench.judge_search(record, ideal_table(0.01015625)) == ["done cycle"]
 
 
@@ -111,17 +111,17 @@ def test_code_within_one_step_either_side():
 def test_unknown_output_and_code_moved_after_done():
     record = bench.measure_search(bench.parse_vcd(search_dump(extra=[(edge(10) + DELAY, "trim4", "x")])))
     assert record.unknown_output
-    record = bench.measure_search(bench.parse_vcd(search_dump(extra=[(edge(32) + DELAY, "trim0", 1)])))
+    record = bench.measure_search(bench.parse_vcd(search_dump(extra=[(edge(bench.DONE_CYCLE + 2) + DELAY, "trim0", 1)])))
     assert not record.held
     assert record.final_code == 13
-    record = bench.measure_search(bench.parse_vcd(search_dump(extra=[(edge(32) + DELAY, "cal_en", 1)])))
+    record = bench.measure_search(bench.parse_vcd(search_dump(extra=[(edge(bench.DONE_CYCLE + 2) + DELAY, "cal_en", 1)])))
     assert not record.cal_en_low
 
 
 def test_short_or_incomplete_search_fails():
     text = search_dump()
     with pytest.raises(ValueError):
-        bench.measure_search(bench.parse_vcd(text.split(f"#{edge(32)}")[0]))
+        bench.measure_search(bench.parse_vcd(text.split(f"#{edge(bench.DONE_CYCLE + 2)}")[0]))
     with pytest.raises(ValueError):
         bench.measure_search(bench.parse_vcd(text.replace(f"$var wire 1 {IDS['done']} done $end\n", "")))
 

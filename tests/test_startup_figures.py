@@ -16,7 +16,9 @@ def square(time, period, high_from=0.0):
 
 
 NAMES = ["time", "v(vout)", "v(vin)", "v(rst_n)", "v(clk)", "v(cal_clk)", "v(done)",
-         "v(trim4)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)"]
+         "v(trim4)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)", "i(vsupply)", "i(vload_sense)"]
+SUPPLY_CURRENT = -117e-6
+LOAD_CURRENT = 100e-6
 STROBES = (23e-6, 27e-6, 31e-6, 35e-6, 39e-6)
 
 
@@ -33,12 +35,14 @@ def search(t):
 
 
 def write(path, vout, rst_n=lambda t: SUPPLY * (t >= 10.25e-6), clk_period=1e-6, cal_clk=strobes,
-          done=lambda t: SUPPLY * (t >= 40.5e-6), code=search, end=56e-6, names=NAMES):
+          done=lambda t: SUPPLY * (t >= 40.5e-6), code=search, end=56e-6, names=NAMES,
+          supply_current=lambda t: SUPPLY_CURRENT):
     rows = [" ".join(names)]
     for index in range(int(round(end / STEP)) + 1):
         t = index * STEP
         bits = [SUPPLY * (code(t) >> bit & 1) for bit in (4, 3, 2, 1, 0)]
-        values = [t, vout(t), SUPPLY, rst_n(t), square(t + clk_period / 4, clk_period), cal_clk(t), done(t), *bits]
+        values = [t, vout(t), SUPPLY, rst_n(t), square(t + clk_period / 4, clk_period), cal_clk(t), done(t), *bits,
+                  supply_current(t), LOAD_CURRENT]
         rows.append(" ".join(f"{value:.9e}" for value in values))
     path.write_text("\n".join(rows) + "\n")
     return path
@@ -61,6 +65,28 @@ def test_known_settling(tmp_path):
     assert found["cal_cycles"] == 27
     assert found["settle_us"] == pytest.approx(36.4 - 10.25, abs=0.02)
     assert found["untrimmed_error_pct"] == pytest.approx(-1.25, abs=1e-3)
+
+
+def test_calibrated_output_and_quiescent_current_follow_done(tmp_path):
+    def vout(t):
+        return 0.8002 if t >= 42.45e-6 else 0.81
+
+    def supply_current(t):
+        return -127e-6 if 42.45e-6 <= t <= 44.55e-6 else -1e-3
+
+    found = run(write(tmp_path / "ac.dat", vout, supply_current=supply_current))
+    assert found["vout_cal"] == pytest.approx(0.8002, abs=1e-5)
+    assert found["iq_ua"] == pytest.approx(27, abs=0.05)
+
+
+def test_quiescent_current_leaves_out_the_load(tmp_path):
+    assert run(write(tmp_path / "ad.dat", settling))["iq_ua"] == pytest.approx(17, abs=1e-6)
+
+
+def test_window_past_the_record_fails(tmp_path):
+    path = write(tmp_path / "ae.dat", settling, done=lambda t: SUPPLY * (t >= 53e-6))
+    with pytest.raises(figures.BadRecord, match="outside the record"):
+        run(path)
 
 
 def test_clock_period_sets_the_count(tmp_path):
@@ -112,11 +138,11 @@ def test_missing_file_fails(tmp_path, capsys):
     assert "startup_figures" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("name", ["v(cal_clk)", "v(done)", "v(trim4)", "v(trim0)"])
+@pytest.mark.parametrize("name", ["v(cal_clk)", "v(done)", "v(trim4)", "v(trim0)", "i(vsupply)"])
 def test_missing_column_fails(tmp_path, capsys, name):
     names = [other if other != name else "v(other)" for other in NAMES]
     assert figures.main([str(write(tmp_path / "h.dat", settling, names=names))]) == 1
-    assert f"no column {name[2:-1]}" in capsys.readouterr().err
+    assert f"no column {name[2:-1] if name.startswith('v(') else name}" in capsys.readouterr().err
 
 
 def test_garbled_line_fails(tmp_path):
@@ -258,3 +284,68 @@ def test_dip_after_the_first_strobe_is_left_out(tmp_path):
         return ramp(t) - 0.02 * (15e-6 <= t < 16e-6) - 0.1 * (23.2e-6 <= t < 23.4e-6)
 
     assert run(write(tmp_path / "ab.dat", vout))["startup_fall_mv"] == pytest.approx(20, abs=0.01)
+
+
+RESET_NAMES = ["time", "v(vout)", "v(rst_n)", "v(done)"]
+
+
+def reset_record(path, vout, releases=(60.25e-6, 102.75e-6), dones=(78.5e-6, 121.5e-6), warm=82.75e-6,
+                 end=126e-6, names=RESET_NAMES):
+    def rst_n(t):
+        return SUPPLY * (releases[0] <= t < warm or t >= releases[1])
+
+    def done(t):
+        return SUPPLY * any(rise <= t < fall for rise, fall in zip(dones, (warm, 1.0)))
+
+    rows = [" ".join(names)]
+    for index in range(int(round(end / STEP)) + 1):
+        t = index * STEP
+        rows.append(" ".join(f"{value:.9e}" for value in (t, vout(t), rst_n(t), done(t))))
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def run_reset(path):
+    return figures.reset_figures(figures.read_record(path))
+
+
+def two_levels(t):
+    return 0.7984 if 80.45e-6 <= t <= 82.55e-6 else 0.8031 if 123.45e-6 <= t <= 125.55e-6 else 0.9
+
+
+def test_reset_cycle_windows_follow_each_done(tmp_path):
+    found = run_reset(reset_record(tmp_path / "r1.dat", two_levels))
+    assert found["vout_cal_first"] == pytest.approx(0.7984, abs=1e-5)
+    assert found["vout_cal_second"] == pytest.approx(0.8031, abs=1e-5)
+    assert found["first_done_us"] == pytest.approx(78.5, abs=0.01)
+    assert found["second_done_us"] == pytest.approx(121.5, abs=0.01)
+
+
+def test_reset_cycle_window_past_the_record_fails(tmp_path):
+    path = reset_record(tmp_path / "r2.dat", two_levels, end=125e-6)
+    with pytest.raises(figures.BadRecord, match="outside the record"):
+        run_reset(path)
+
+
+def test_reset_cycle_search_that_never_ends_fails(tmp_path):
+    path = reset_record(tmp_path / "r3.dat", two_levels, dones=(78.5e-6, 2.0))
+    with pytest.raises(figures.BadRecord, match="done 1 times"):
+        run_reset(path)
+
+
+def test_reset_cycle_done_before_release_fails(tmp_path):
+    path = reset_record(tmp_path / "r4.dat", two_levels, dones=(50e-6, 121.5e-6))
+    with pytest.raises(figures.BadRecord, match="once after each release"):
+        run_reset(path)
+
+
+def test_reset_cycle_printed_lines(tmp_path, capsys):
+    assert figures.main(["--reset-cycle", str(reset_record(tmp_path / "r5.dat", two_levels))]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(printed["vout_cal_second"]) == pytest.approx(0.8031, abs=1e-5)
+
+
+def test_reset_cycle_missing_done_column_fails(tmp_path, capsys):
+    path = reset_record(tmp_path / "r6.dat", two_levels, names=["time", "v(vout)", "v(rst_n)", "v(other)"])
+    assert figures.main(["--reset-cycle", str(path)]) == 1
+    assert "no column done" in capsys.readouterr().err
