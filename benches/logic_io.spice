@@ -1,13 +1,14 @@
 .subckt sar_io vin vss clk rst_n cal_out trim0 trim1 trim2 trim3 trim4 cal_en cal_clk done
 
 * input buffers
-xclk_in clk_buf clk vin vss sg13g2_buf_1
+* the bench clock reaches its bridge without a cell, because a buffer there loaded only the bridge
+* and its switching took more than half of the time steps of every transient with the clock running
 xrst_in rst_buf rst_n vin vss sg13g2_buf_1
 xout_in out_buf cal_out vin vss sg13g2_buf_1
 
 * analog to digital
-* the threshold is fixed at half the nominal supply, so inputs read low until vin has ramped past it
-aread [%vd(clk_buf vss) %vd(rst_buf vss) %vd(out_buf vss)] [clk_d rst_d out_d] read_bridge
+* the threshold is fixed at half the nominal supply, so rst_n and cal_out read low until vin has ramped past it
+aread [%vd(clk vss) %vd(rst_buf vss) %vd(out_buf vss)] [clk_d rst_d out_d] read_bridge
 .model read_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
 * state machine
