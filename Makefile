@@ -9,7 +9,7 @@ CORNERS := tt_1p20V_25C ss_1p08V_m20C ff_1p32V_85C
 CURVES := load_step loop_gain psrr model
 CROSSINGS := ss_1p32V_m20C ff_1p08V_85C ss_bcs_1p08V_m20C ff_wcs_1p32V_85C
 
-.PHONY: all deps startup plots curves model model-records flow logic synth dividers layout layout-png extracted test check crossings margins comparator-budget clean
+.PHONY: all deps startup plots curves model model-records flow logic synth dividers layout layout-png extracted test check cost crossings margins comparator-budget clean
 
 all: startup
 
@@ -99,6 +99,10 @@ check: deps model logic synth dividers extracted test
 	signoff run $(CONFIG)
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+
+# runs, seconds and timepoints of every bench of the last check, from its run folders
+cost:
+	$(PYTHON) scripts/ci_cost.py build/signoff
 
 # runs outside ci, recorded in the datasheet
 crossings: model logic extracted
