@@ -41,7 +41,7 @@ Operation
 
 In regulation, fb is 15/16 of vout at code 16 and the OTA holds it at vref. The OTA's output current is limited to its tail current. At 0.1 mA the tail is the base current of the bias core plus the replica's share, 3.5 uA at tt, 2.7 uA at ss and 4.8 uA at ff (model bench). When the load rises, vout falls, the OTA pulls the pass gate down, the replica's current rises with the pass current, and the sense diode mirrors it into the tail. The replica is one finger beside the 125 of the array, but its drain sits on the sense diode rather than on vout, so the pass current is 64 to 68 times the sense current at 0.1 mA and 90 to 123 times at 5 mA. A limit device in series with the sense diode caps the sense current, whose largest value in the model bench's sweep is 74.5 uA at tt, 46.1 uA at ss and 119 uA at ff. At ss the 5 mA load already draws 40.6 uA of those 46.1 uA. The Miller capacitor (18 pF in cap_cmim) with its 2 kOhm nulling resistor sets the light-load crossover near 0.4 MHz, and the boosted tail moves the crossover with the output pole up to about 9 MHz at 5 mA.
 
-The regulation loop does not depend on rst_n. A supply monitor (ip/supply_monitor.spice) compares 5/6 of vin with vref. Until vin passes about 0.91 V its output ready is low, and the pass gate is clamped one diode drop below vin by a diode of two pass fingers, so the pass current is about 60 times the OTA's sink current and vout rises with the supply ramp. Once ready rises the clamp is released, the divider tap moves to 6/7 of vin (ready falls again 13 to 19 mV lower), and for as long as vin keeps rising the monitor adds about 30 uA at 0.1 V/us to the OTA tail through the boost diode, so the loop follows the ramp with vout within about 10 mV of its final value. The output is then regulated at the trim code that the state machine holds, 16 while rst_n is low, however long reset lasts. After rst_n rises the state machine waits 8 cycles, enables the comparator and the calibration divider for 2 cycles, and then tries each trim bit from the MSB down in 4 cycles. A bit is kept while the calibration tap (15/16 of vout) is below vref. The comparator and the calibration divider are powered down when done rises, 30 cycles after rst_n, and the code is held until the next reset. One trim step is 0.39% of fb (0.42% of vout near code 16), and the range is 0.750 to 0.853 V.
+The regulation loop does not depend on rst_n. A supply monitor (ip/supply_monitor.spice) compares 5/6 of vin with vref. Until vin passes about 0.91 V its output ready is low, and the pass gate is clamped one diode drop below vin by a diode of two pass fingers, so the pass current is about 60 times the OTA's sink current and vout rises with the supply ramp. Once ready rises the clamp is released, the divider tap moves to 6/7 of vin (ready falls again 13 to 19 mV lower), and for as long as vin keeps rising the monitor adds about 30 uA at 0.1 V/us to the OTA tail through the boost diode, so the loop follows the ramp with vout within about 10 mV of its final value. The output is then regulated at the trim code that the state machine holds, 16 while rst_n is low, however long reset lasts. After rst_n rises the state machine waits 4 cycles, enables the comparator and the calibration divider, and then tries each trim bit from the MSB down in 3 cycles. A bit is kept while the calibration tap (15/16 of vout) is below vref. The comparator and the calibration divider are powered down when done rises, 19 cycles after rst_n, and the code is held until the next reset. One trim step is 0.39% of fb (0.42% of vout near code 16), and the range is 0.750 to 0.853 V.
 
 .. list-table:: Trim sequence, counted in clock cycles after rst_n rises
    :header-rows: 1
@@ -49,20 +49,19 @@ The regulation loop does not depend on rst_n. A supply monitor (ip/supply_monito
    * - Cycles
      - cal_en
      - Action
-   * - 0 to 7
+   * - 0 to 3
      - low
-     - vout settles at code 16
-   * - 8 and 9
+     - vout settles at code 16 from the supply ramp or from the code before reset
+   * - 4 to 18
      - high
-     - comparator and calibration divider biased
-   * - 10 to 29
-     - high
-     - five trials of 4 cycles: the trial bit is set at the first edge, cal_clk is high for the fourth cycle, and the bit is kept or cleared at the next edge
-   * - 30 onwards
+     - five trials of 3 cycles: the trial bit is set at the first edge, cal_clk is high for the third cycle, and the bit is kept or cleared at the next edge. The comparator and the calibration tap settle within the first trial.
+   * - 19 onwards
      - low
      - done high, code held
 
-With a 1 MHz clock the search ends 30 us after rst_n, and the calibrated output is reached within 31 cycles at every corner (row calibration_cycles below).
+With a 1 MHz clock the search ends 19 us after rst_n rises. Each wait is at least 1.5 times the settling measured by the trim_settle bench at its slowest corner (section Trim settling). rst_n must not rise before the supply ramp ends, so that vout has settled at code 16 when the first trial is strobed.
+
+The search moves the live output. At every corner the untrimmed output lies above 0.8 V, so the first decision clears the MSB and the second trial runs at code 8, near 0.775 V and about 3% under the calibrated output, for 3 cycles. The later trials move it by 4, 2 and 1 codes, and a warm reset repeats the sequence from code 16. The output never leaves the range of the trim codes during a search, and the specification sets no limit on it.
 
 Results
 -------
@@ -98,43 +97,43 @@ The transistor figures below come from ``signoff run signoff/hutch_vreg.toml`` o
      - extracted, startup
    * - calibrated_output, 10 samples
      - 0.788 to 0.812 V
-     - 0.7955 to 0.8011 V
-     - 0.7968 to 0.8009 V
-     - 0.7975 to 0.8013 V
-     - 0.7957 to 0.8001 V (not a row)
-     - 7.5 mV
+     - 0.7962 to 0.8002 V
+     - 0.7977 to 0.8008 V
+     - 0.7966 to 0.8002 V
+     - 0.7968 to 0.8003 V (not a row)
+     - 8.2 mV
      - extracted, startup
    * - untrimmed_error, 10 samples
      - printed only
-     - -0.02 to +0.66%
-     - -0.05 to +0.62%
-     - +0.21 to +0.92%
-     - +0.22 to +0.94% (not a row)
+     - +0.15 to +0.45%
+     - +0.10 to +0.42%
+     - +0.38 to +0.69%
+     - +0.38 to +0.70% (not a row)
      - none
      - extracted, startup
    * - calibration_cycles, 10 samples
      - 40 at most
-     - 30
-     - 26 to 31
-     - 30
-     - 30 to 31 (not a row)
-     - 9 cycles
+     - 19
+     - 16 to 19
+     - 19
+     - 19 to 20 (not a row)
+     - 21 cycles
      - extracted, startup
    * - startup_peak, 10 samples
      - 0.88 V at most
-     - 0.808 to 0.831 V
-     - 0.814 to 0.829 V
-     - 0.810 to 0.816 V
-     - 0.813 to 0.820 V (startup_peak_crossed)
-     - 49 mV
+     - 0.807 to 0.813 V
+     - 0.811 to 0.829 V
+     - 0.810 to 0.815 V
+     - 0.813 to 0.819 V (startup_peak_crossed)
+     - 51 mV
      - extracted, startup
    * - startup_fall, 10 samples (own row)
      - 20 mV at most
-     - 6.1 to 12.5 mV
-     - 14.2 to 16.1 mV
-     - 7.7 to 13.1 mV
-     - 9.0 to 17.0 mV
-     - 3.0 mV
+     - 6.6 to 11.4 mV
+     - 9.5 to 17.4 mV
+     - 7.9 to 11.5 mV
+     - 10.4 to 15.8 mV
+     - 2.6 mV
      - extracted, startup
    * - reset_held, from 5 us after the ramp until rst_n first rises (own row)
      - 1.5% at most
@@ -154,18 +153,42 @@ The transistor figures below come from ``signoff run signoff/hutch_vreg.toml`` o
      - extracted, reset_cycle
    * - reset_calibrated_first and reset_calibrated_second (own rows)
      - 0.788 to 0.812 V
-     - 0.7984 V, 0.7984 V
-     - 0.7982 V, 0.7982 V
+     - 0.7983 V, 0.7983 V
+     - 0.7981 V, 0.7981 V
      - 0.7970 V, 0.7970 V
-     - 0.7972 V, 0.7972 V
+     - 0.7971 V, 0.7971 V
      - 9.0 mV
      - extracted, reset_cycle
+   * - trial_settle, vout and the tap after a trim step (own row)
+     - 1333 ns at most
+     - 776 ns
+     - 933 ns
+     - 1193 ns
+     - 1296 ns
+     - 37 ns
+     - extracted, trim_settle
+   * - enable_settle, vout, the tap and the preamp after cal_en (own row)
+     - 1333 ns at most
+     - 818 ns
+     - 795 ns
+     - 791 ns
+     - 946 ns
+     - 387 ns
+     - extracted, trim_settle
+   * - ramp_settle, vout after the supply ramp (own row)
+     - 3333 ns at most
+     - 2754 ns
+     - 2251 ns
+     - 1485 ns
+     - 1159 ns
+     - 579 ns
+     - extracted, trim_settle
    * - quiescent at 0.1 mA
      - 60 uA at most (tt)
      - 17.0 uA
-     - 13.4 uA (not a row)
-     - 22.9 uA (not a row)
-     - 20.0 uA (not a row)
+     - 13.5 uA (not a row)
+     - 22.8 uA (not a row)
+     - 20.1 uA (not a row)
      - 43.0 uA
      - extracted, startup
    * - droop, 0.1 to 5 mA in 100 ns
@@ -242,19 +265,19 @@ The transistor figures below come from ``signoff run signoff/hutch_vreg.toml`` o
      - logic (Icarus, and the model through d_cosim, set from the blocks at tt)
    * - logic_setup_slack, worst of slow and fast
      - 0 ns at least
-     - 798.655 ns
+     - 798.864 ns
      - no corner
      - no corner
      - no corner
-     - 798.655 ns
+     - 798.864 ns
      - routed logic, flow
    * - logic_hold_slack, worst of slow and fast
      - 0 ns at least
-     - 0.178 ns
+     - 0.175 ns
      - no corner
      - no corner
      - no corner
-     - 0.178 ns
+     - 0.175 ns
      - routed logic, flow
    * - logic_route_violations
      - 0 at most
@@ -265,9 +288,11 @@ The transistor figures below come from ``signoff run signoff/hutch_vreg.toml`` o
      - met
      - routed logic, flow
 
-The stretch PSRR at 1 MHz is not met. The loop crosses over at 7 to 10 MHz with 5 mA, so little loop gain is left at 1 MHz. The quiescent figures away from tt are single runs of the startup bench and are given for reference. The figures marked not a row at ff_wcs_1p32V_85C come from the startup_peak_crossed runs, which the other sampled rows share. The samples' final codes were 14 to 16 at tt and ss and 13 to 15 at ff and ff_wcs_1p32V_85C. Without mismatch the final code is 15 at tt and ss and 14 at ff and ff_wcs_1p32V_85C, where the calibration tap at code 15 lies about 0.3 mV above vref. The drawn comparator's decisions no longer lean towards the last one, so the search keeps the code below 0.8 V there, as its rule says, and the calibrated output at ff is 3.3 mV lower than in the earlier run, within the truncation that the calibration budget carries. The logic's rows run once at tt_1p20V_25C, which stands for no process corner: the logic bench runs in Icarus and the flow times its own slow and fast corners.
+The stretch PSRR at 1 MHz is not met. The loop crosses over at 7 to 10 MHz with 5 mA, so little loop gain is left at 1 MHz. The quiescent figures away from tt are single runs of the startup bench and are given for reference. The figures marked not a row at ff_wcs_1p32V_85C come from the startup_peak_crossed runs, which the other sampled rows share. The samples' final codes were 14 and 15 at tt, ff and ff_wcs_1p32V_85C and 15 and 16 at ss. Without mismatch the final code is 15 at tt and ss and 14 at ff and ff_wcs_1p32V_85C, where the calibration tap at code 15 lies about 0.3 mV above vref. The drawn comparator's decisions no longer lean towards the last one, so the search keeps the code below 0.8 V there, as its rule says, and the calibrated output at ff is 3.3 mV lower than in the earlier run, within the truncation that the calibration budget carries. The logic's rows run once at tt_1p20V_25C, which stands for no process corner: the logic bench runs in Icarus and the flow times its own slow and fast corners.
 
 The start-up fall kept less of its margin than before the dividers, the comparator and the supply monitor were drawn (worst 17.0 mV against 14.8 mV). The drawn monitor's parasitic capacitance delays ready, and vout, which rises above 0.8 V under the clamp, peaks higher before the loop takes over. Part of it was won back in the monitor's layout, and the rest is recorded in the design notes.
+
+The mismatch samples of this run are a new draw of the kit's statistics. The bench clock's input cell was removed from the startup deck, and the kit's mismatch is drawn for each device as ngspice expands the netlist, where the cell's devices stood before the regulator's. On the earlier draw the worst start-up fall was 17.0 mV at ff_wcs_1p32V_85C, and on this one it is 17.4 mV at ss. With the cell kept, so with the earlier draw, the shorter search moved no sampled figure by more than 0.4 mV (design notes, section Trim schedule and CI time).
 
 Model
 -----
@@ -421,14 +446,14 @@ The 5 mA step with a 10 ns edge gives 169 mV of droop, the largest of the record
 Calibration over the trim range
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make model-records`` then runs the logic bench's searches (scripts/logic_bench.py) around the model with the parameters that the model bench set at tt_1p20V_25C. The model's loop offset is swept over 68 values from +53.9 to -50.8 mV in half-code steps, so that every code from 0 to 31 is the code nearest to 0.8 V for two of them. Every search ended on the nearest code or one code below it (37 on the nearest, 31 one below, always where the offset puts 0.8 V about halfway between two codes), done rose at cycle 30, cal_en was low after done, and the code held for the three cycles after done that the bench watches. The output after the search lay between 798.0 and 806.0 mV, the upper end coming from the offsets above the range of code 0. No search failed (run of 2026-12-21, model).
+``make model-records`` then runs the logic bench's searches (scripts/logic_bench.py) around the model with the parameters that the model bench set at tt_1p20V_25C. The model's loop offset is swept over 68 values from +53.9 to -50.8 mV in half-code steps, so that every code from 0 to 31 is the code nearest to 0.8 V for two of them. Every search ended on the nearest code or one code below it (37 on the nearest, 31 one below, always where the offset puts 0.8 V about halfway between two codes), done rose at cycle 19, cal_en was low after done, and the code held for the three cycles after done that the bench watches. The output after the search lay between 798.0 and 806.0 mV, the upper end coming from the offsets above the range of code 0. No search failed (run of 2026-12-21, model).
 
 Trim logic
 ----------
 
 rtl/sar_trim.sv is a synthesisable SystemVerilog state machine of 18 flip-flops. Its outputs change on the rising clock edge, and rst_n resets it asynchronously to code 16 with cal_en, cal_clk and done low.
 
-The logic bench (``signoff sim signoff/hutch_vreg.toml logic``, scripts/logic_bench.py) has two parts. The reset test (benches/sar_trim_reset.sv) runs in Icarus alone and fails on any unknown output from time zero, after a reset asserted at each clock edge of a search and after a short reset pulse, and checks a full search for every code (3533 checks). The searches run the state machine in Icarus through d_cosim around the regulator model in ngspice, with the comparator as an XSPICE latch on the calibration tap against vref, at the 68 loop offsets described above. The bench sets the model itself before the searches: signoff gives it the header and the netlists of the typical corner, and it runs the model bench's characterisation of the blocks on them and writes the card that every search loads. A characterisation that fails, or a fit that is clipped, fails the bench without a figure. Each search is judged against the model's own output at every code, read in one DC run, and must end within one code of the nearest, with done at cycle 30, cal_en low after done and the code held. The bench printed 0 failures in the run of 2026-12-21, and 101 with the planted fault sar_keep, which keeps a trial bit while the tap is above vref.
+The logic bench (``signoff sim signoff/hutch_vreg.toml logic``, scripts/logic_bench.py) has two parts. The reset test (benches/sar_trim_reset.sv) runs in Icarus alone and fails on any unknown output from time zero, after a reset asserted at each clock edge of a search and after a short reset pulse, and checks a full search for every code (2686 checks). The searches run the state machine in Icarus through d_cosim around the regulator model in ngspice, with the comparator as an XSPICE latch on the calibration tap against vref, at the 68 loop offsets described above. The bench sets the model itself before the searches: signoff gives it the header and the netlists of the typical corner, and it runs the model bench's characterisation of the blocks on them and writes the card that every search loads. A characterisation that fails, or a fit that is clipped, fails the bench without a figure. Each search is judged against the model's own output at every code, read in one DC run, and must end within one code of the nearest, with done at cycle 19, cal_en low after done and the code held. The bench printed 0 failures in the run of 2026-12-21, and 101 with the planted fault sar_keep, which keeps a trial bit while the tap is above vref.
 
 The logic is taken through the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform ihp-sg13g2) by flow/run_flow.sh at a 1 MHz clock, timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners of sg13g2_stdcell with a 5% derate. The flow bench runs the flow in its own folder and reads its reports. flow/README.rst gives the settings.
 
@@ -439,16 +464,112 @@ The logic is taken through the kit's stock OpenROAD flow (OpenROAD-flow-scripts,
      - Slow corner
      - Fast corner
    * - Setup slack
-     - 798.655 ns
-     - 799.454 ns
+     - 798.864 ns
+     - 799.537 ns
    * - Hold slack
-     - 0.427 ns
-     - 0.178 ns
+     - 0.426 ns
+     - 0.175 ns
    * - Route violations
      - 0
      - 0
 
-The routed logic has 1640 um2 of cells in a 70 by 70 um core. The flow's ``make lvs`` fails as installed and is not run, and the flow's KLayout DRC is not run either, so the routed logic has neither LVS nor a DRC of its own.
+The routed logic has 1804 um2 of cells in a 70 by 70 um core. The flow's ``make lvs`` fails as installed and is not run, and the flow's KLayout DRC is not run either, so the routed logic has neither LVS nor a DRC of its own.
+
+Trim settling
+-------------
+
+The waits of the search are set by the trim_settle bench (benches/trim_settle.sp, figures by scripts/settle_figures.py). It ramps the supply in 10 us at 0.1 mA with code 16 and cal_en low, raises cal_en 8 us after the ramp, and then steps the code from 16 to 24 and back, from 16 to 8 and back, and from 16 to 17 and back, 3 us apart. The state machine's outputs are bench sources through 1 kOhm with 5 ns edges. After each step the bench reads how long vout and the calibration tap take to come and stay within a tenth of the step, and the preamp's differential output too for the one-code steps, where it is not driven into its limits. After the ramp and after cal_en the band is a tenth of the signal's own one-code step (0.33 mV at vout). The final value of a segment is its mean over the 200 ns before the next event, and a segment whose last 500 ns still move by a quarter of its band fails the bench.
+
+.. list-table:: trim_settle bench, every block extracted, no mismatch, 0.1 mA, settling in ns (CI run of the Results section)
+   :header-rows: 1
+
+   * - Figure
+     - tt_1p20V_25C
+     - ss_1p08V_m20C
+     - ff_1p32V_85C
+     - ff_wcs_1p32V_85C
+   * - vout, code 16 to 24 and 24 to 16
+     - 647, 771
+     - 779, 927
+     - 1063, 1188
+     - 678, 812
+   * - vout, code 16 to 8 and 8 to 16
+     - 770, 670
+     - 927, 806
+     - 1184, 1074
+     - 812, 708
+   * - vout, code 16 to 17 and 17 to 16
+     - 612, 639
+     - 744, 767
+     - 1094, 1109
+     - 1259, 1287
+   * - trial_settle, slowest of vout and the tap over the six steps (own row, 1333 at most)
+     - 776
+     - 933
+     - 1193
+     - 1296
+   * - preamp, code 16 to 17 and 17 to 16
+     - 643, 676
+     - 772, 810
+     - 1076, 1156
+     - 667, 1386
+   * - enable_settle, slowest of vout, the tap and the preamp after cal_en (own row, 1333 at most)
+     - 818
+     - 795
+     - 791
+     - 946
+   * - ramp_settle, vout from the end of the supply ramp (own row, 3333 at most)
+     - 2754
+     - 2251
+     - 1485
+     - 1159
+   * - Left at the strobe, 2 us after a step, largest share of the step
+     - 0.4%
+     - 0.7%
+     - 1.7%
+     - 2.1%
+   * - One code at vout
+     - 3.35 mV
+     - 3.35 mV
+     - 3.32 mV
+     - 3.33 mV
+   * - Preamp output step over the tap step, one code, a large-signal ratio
+     - 37.2
+     - 31.8
+     - 37.4
+     - 36.4
+
+The tap follows vout within 6 to 23 ns. The one-code steps at ff_wcs_1p32V_85C are the slowest, because vout overshoots them by about 11% and returns slowly. Each wait of the state machine is the fewest whole cycles that hold 1.5 times the slowest figure that it covers:
+
+.. list-table:: Waits of the search against the trim_settle bench
+   :header-rows: 1
+
+   * - Wait
+     - Cycles
+     - Time it gives
+     - Slowest figure
+     - Margin
+     - One cycle less
+   * - From a trim step to its strobe (CYCLES_PER_BIT = 3)
+     - 2
+     - 2 us
+     - 1296 ns (trial_settle, ff_wcs_1p32V_85C)
+     - 1.54
+     - 0.77
+   * - From cal_en to the first strobe (BIAS_CYCLES = 0)
+     - 2
+     - 2 us
+     - 946 ns (enable_settle, ff_wcs_1p32V_85C)
+     - 2.11
+     - not possible with 3 cycles a bit
+   * - From the release of rst_n to the first strobe (SETTLE_CYCLES = 4)
+     - 6 edges
+     - 5 us or more
+     - 2754 ns (ramp_settle, tt_1p20V_25C)
+     - 1.82
+     - 1.45
+
+The preamp output is not part of trial_settle. At ff_wcs_1p32V_85C it settles within 1386 ns of a one-code step, 90 ns after the tap, which leaves a margin of 1.44 at the strobe. What is left there is at most 2.1% of a step at every corner, on a step of 8 codes at ff_wcs_1p32V_85C, which is 0.17 of a code. The rows trial_settle, enable_settle and ramp_settle hold the margins in CI. They run without mismatch.
 
 Stability
 ---------
@@ -486,7 +607,7 @@ The adaptive tail moves the crossover with the load, so the loop gain is swept o
 Crossings
 ---------
 
-Each block's shortest bench was run once at the crossings of the specification's ranges by ``make crossings`` on 2026-12-21, without mismatch and with the extracted core, and the reset_cycle bench with them. These runs were made before the dividers, the comparator and the supply monitor were drawn and have not been repeated since. The startup bench was run there again after the supply monitor's threshold and boost were last changed, and its figures below are from that run. Every figure meets its row. A case that misses a row or comes within 5% of its limit is kept as a row of the project's own. For the calibrated output, whose window is only 1.5% wide on each side, the margin is read against the half-width of the window (12 mV), and the smallest is 10 mV. The first cut of the supply monitor missed the row startup_fall at ss MOS with bcs passives (23.8 mV), and the fix is in the design notes. No case now comes within 5% of a limit, and the two crossings that were weakest in the first design are kept as rows all the same: the start-up peak with 10 samples at ff_wcs_1p32V_85C (row startup_peak_crossed) and PSRR at 1 kHz at ff, 1.08 V and 85 C (row psrr_1k_low_supply).
+Each block's shortest bench was run once at the crossings of the specification's ranges by ``make crossings`` on 2026-12-21, without mismatch and with the extracted core, and the reset_cycle bench with them. These runs were made before the dividers, the comparator and the supply monitor were drawn and have not been repeated since. The startup bench was run there again after the supply monitor's threshold and boost were last changed, and its figures below are from that run. Every figure meets its row. A case that misses a row or comes within 5% of its limit is kept as a row of the project's own. For the calibrated output, whose window is only 1.5% wide on each side, the margin is read against the half-width of the window (12 mV), and the smallest is 10 mV. The first cut of the supply monitor missed the row startup_fall at ss MOS with bcs passives (23.8 mV), and the fix is in the design notes. These runs used the search of 30 cycles, and the crossings have not been run with the search of 19 cycles. No case now comes within 5% of a limit, and the two crossings that were weakest in the first design are kept as rows all the same: the start-up peak with 10 samples at ff_wcs_1p32V_85C (row startup_peak_crossed) and PSRR at 1 kHz at ff, 1.08 V and 85 C (row psrr_1k_low_supply).
 
 .. list-table::
    :header-rows: 1
@@ -594,12 +715,12 @@ The calibration's error budget below is an estimate from the drawn comparator an
      - 7.0 mV
      - 0.87%
 
-The sum is within the 1.0% that the calibrated output is held to on the drawn blocks, and within the specification's 1.5%. The offset is now read from the comparator's decisions rather than from the preamp's DC imbalance, so it includes the latch, and it is larger than the earlier schematic estimate (3 sigma 1.8 mV at tt). Over 20 samples at tt the preamp's DC imbalance alone, with the divider, gives sigma 0.54 mV at vout. The preamp gain is 37 / 51 / 25 at tt / ss / ff. The calibrated output measured over 10 samples at each corner lies between 0.7955 and 0.8013 V (CI run), within 0.57% of 0.8 V.
+The sum is within the 1.0% that the calibrated output is held to on the drawn blocks, and within the specification's 1.5%. The offset is now read from the comparator's decisions rather than from the preamp's DC imbalance, so it includes the latch, and it is larger than the earlier schematic estimate (3 sigma 1.8 mV at tt). Over 20 samples at tt the preamp's DC imbalance alone, with the divider, gives sigma 0.54 mV at vout. The preamp gain is 37 / 51 / 25 at tt / ss / ff. The calibrated output measured over 10 samples at each corner lies between 0.7962 and 0.8008 V (CI run), within 0.48% of 0.8 V.
 
 Start-up
 --------
 
-Until the supply monitor's ready rises, the pass gate is clamped one diode drop below vin by two pass fingers. The OTA pulls the gate down while vout is below its target, and the clamp then passes about 60 times the OTA's sink current, more than the 0.1 mA load, so vout rises with the supply ramp and stays below it by the pass device's drop. On the 10 us ramp ready rises at 0.91 to 0.94 V of vin, the static threshold of about 0.91 V plus the comparator's delay (7.1 us into the ramp at ff, 7.7 us at tt and 8.4 us at ss, in scratch runs of the whole circuit). The clamp is then released and the supply-ramp boost adds about 30 uA to the OTA tail for the rest of the ramp. In the same scratch runs vout runs 4 to 8 mV above its final value until the ramp ends and settles within about 1 us. Without mismatch the peak is 0.810 V at tt, 0.815 V at ss, 0.811 V at ff and 0.815 V at ff_wcs_1p32V_85C, and the largest fall below the running maximum before the first comparison is 9.5, 14.9, 9.2 and 12.7 mV (startup bench, every block extracted, the run of the Results section). The figures with mismatch are in the Results table.
+Until the supply monitor's ready rises, the pass gate is clamped one diode drop below vin by two pass fingers. The OTA pulls the gate down while vout is below its target, and the clamp then passes about 60 times the OTA's sink current, more than the 0.1 mA load, so vout rises with the supply ramp and stays below it by the pass device's drop. On the 10 us ramp ready rises at 0.91 to 0.94 V of vin, the static threshold of about 0.91 V plus the comparator's delay (7.1 us into the ramp at ff, 7.7 us at tt and 8.4 us at ss, in scratch runs of the whole circuit). The clamp is then released and the supply-ramp boost adds about 30 uA to the OTA tail for the rest of the ramp. In the same scratch runs vout runs 4 to 8 mV above its final value until the ramp ends and settles within about 1 us. It comes within a tenth of a code (0.33 mV) of its code-16 value 1.2 to 2.8 us after the ramp ends (row ramp_settle). Without mismatch the peak is 0.810 V at tt, 0.815 V at ss, 0.812 V at ff and 0.816 V at ff_wcs_1p32V_85C, and the largest fall below the running maximum before the first comparison is 9.5, 14.9, 9.5 and 13.5 mV (startup bench, every block extracted, the run of the Results section). The figures with mismatch are in the Results table.
 
 The state machine does not touch the loop. While rst_n is low it holds code 16, and the output is regulated there for as long as reset lasts. The reset_cycle bench shows this at every corner: rst_n is held until 50 us after the ramp, the search runs, and once calibrated rst_n is taken low for 20 us and released again, so a second search runs.
 
@@ -622,32 +743,32 @@ The state machine does not touch the loop. While rst_n is low it holds code 16, 
      - 0.56%
      - 0.55%
    * - Output after the first search
-     - 0.7984 V
-     - 0.7982 V
+     - 0.7983 V
+     - 0.7981 V
      - 0.7970 V
-     - 0.7972 V
+     - 0.7971 V
    * - Output after the second search
-     - 0.7984 V
-     - 0.7982 V
+     - 0.7983 V
+     - 0.7981 V
      - 0.7970 V
-     - 0.7972 V
+     - 0.7971 V
 
-While reset is held the output sits at its code-16 value, which differs from 0.8 V by the untrimmed error. During the warm reset the code returns to 16 at once, and the output moves by the trim steps between the calibrated code (15 at tt and ss, 14 at ff and ff_wcs_1p32V_85C here) and code 16, about 3.3 mV a step. The two calibrated outputs agree to 0.1 mV, so the second search ends on the same code as the first. Each calibrated figure is read over 2 us from 0.5 us after done rises, so a search that does not end leaves its figure unprinted and fails its row.
+While reset is held the output sits at its code-16 value, which differs from 0.8 V by the untrimmed error. During the warm reset the code returns to 16 at once, and the output moves by the trim steps between the calibrated code (15 at tt and ss, 14 at ff and ff_wcs_1p32V_85C here) and code 16, about 3.3 mV a step. The two calibrated outputs agree to 0.01 mV, so the second search ends on the same code as the first. Each calibrated figure is read by scripts/startup_figures.py from 2 to 4 us after done rises, as the startup bench's is, so a search that does not end, or ends too late for its window, leaves its figure unprinted and fails its row.
 
 .. figure:: startup_tt.png
 
-   Start-up and calibration at tt_1p20V_25C, 0.1 mA, with the core extracted, recorded before the dividers, the comparator and the supply monitor were drawn. Generated by ``scripts/plot_startup.py`` (``make plots``) from the startup bench record.
+   Start-up and calibration at tt_1p20V_25C, 0.1 mA, every block extracted, with the search of 19 cycles. Generated by ``scripts/plot_startup.py`` (``make plots``) from the startup bench record.
 
 .. figure:: reset_cycle_tt.png
 
-   Held reset, search, warm reset and second search at tt_1p20V_25C, 0.1 mA, with the core extracted, recorded before the dividers, the comparator and the supply monitor were drawn. Generated by ``scripts/plot_startup.py`` (``make plots``) from the reset_cycle bench record. The dips during each search are the trial codes.
+   Held reset, search, warm reset and second search at tt_1p20V_25C, 0.1 mA, every block extracted, with the search of 19 cycles. Generated by ``scripts/plot_startup.py`` (``make plots``) from the reset_cycle bench record. The dips during each search are the trial codes.
 
 The bias core's own start-up from a clamped zero-current state with the supply up is the bias_restart row. A bench NMOS holds nbias at 0 V through the operating point and is released with a 5 ns edge. The healthy core reaches 0.5 uA within 4 ns of the release at every corner. With its start-up branch left unconnected (the planted fault startup_branch_held_off) the core stays off at ss (under 0.001 uA at the read) and the row fails there. At tt and ff the faulted core still starts, from the off-current of its four ratio units at zero gate voltage (0.8 nA at tt and 30 nA at ff, read from the operating point of the held state), which the PMOS mirror returns into nbias. It reaches 0.5 uA 9.2 us after the release at tt and 0.43 us after it at ff, so the row reads 1.04 and 1.57 uA and passes. These two figures come from scratch runs of the bias_restart deck on a copy of the project with the fault applied, not from a signoff run.
 
 Supply current
 --------------
 
-At 0.1 mA and tt the regulator draws 17.0 uA besides the load, with the comparator and the calibration divider off (startup bench, extracted core). The feedback divider takes 2.5 uA, the bias core and its replica limit stack about 3 uA, the OTA about 7.5 uA with the replica share of its tail, the replica branch about 1.5 uA, and the supply monitor 2.3 uA (its divider 0.9 uA, its comparator tail about 1 uA, and its pull-ups). The supply-ramp boost draws nothing once the supply is flat. A weak pull-up drains the leakage of its NMOS mirror, which would otherwise add several microamps to the OTA tail when fast and hot.
+At 0.1 mA and tt the regulator draws 17.0 uA besides the load, with the comparator and the calibration divider off (startup bench, every block extracted, read from 2 to 4 us after done). The figure includes the logic's buffer cells, which are idle after done. The feedback divider takes 2.5 uA, the bias core and its replica limit stack about 3 uA, the OTA about 7.5 uA with the replica share of its tail, the replica branch about 1.5 uA, and the supply monitor 2.3 uA (its divider 0.9 uA, its comparator tail about 1 uA, and its pull-ups). The supply-ramp boost draws nothing once the supply is flat. A weak pull-up drains the leakage of its NMOS mirror, which would otherwise add several microamps to the OTA tail when fast and hot.
 
 Curves
 ------

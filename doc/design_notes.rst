@@ -275,6 +275,40 @@ Drawn dividers, comparator and supply monitor
      - The 324 rppd body nodes and their 1243 capacitors slowed the default solver's factoring. Eliminating the body nodes by series combination gave no gain under KLU, nor did grounding every coupling capacitor under 0.1 fF.
      - The startup and reset_cycle decks select KLU, and a startup run then took 175 CPU seconds at tt with both dividers and the supply monitor extracted.
 
+Trim schedule and CI time
+-------------------------
+
+The runs below are paired runs of the named deck at tt_1p20V_25C, started side by side so that the machine's speed was the same for both, with every block extracted. CPU seconds and timepoints are ngspice's own (rusage).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first cut of the trim_settle deck read the ramp settling against the output 4 us after the ramp, and its figures were 2748, 2254, 1572 and 1779 ns at tt, ss, ff and ff_wcs_1p32V_85C.
+     - The final value of each segment is read just before the next event, and 4 us after the ramp the output was still moving at ff and ff_wcs, so the figure depended on where the segment ended.
+     - cal_en comes 8 us after the ramp (2754, 2251, 1485 and 1159 ns), and the script fails any segment whose last 500 ns move by more than a quarter of its band.
+   * - Counted with the preamp output, the slowest one-code trial at ff_wcs_1p32V_85C settles in 1386 ns, a margin of 1.44 against the 2 cycles between a step and its strobe.
+     - vout overshoots a one-code step by about 11% there and returns slowly, and the preamp's own pole adds about 90 ns to the tap's 1296 ns.
+     - Kept at 3 cycles a bit, because vout and the tap, which the schedule is set by, hold a margin of 1.54. The trim_settle bench prints what is left at the strobe, at most 2.1% of a step over the four corners (ff_wcs_1p32V_85C, on a step of 8 codes, 0.17 of a code).
+   * - With the search shortened to 19 cycles, a startup run at tt still took 57 CPU seconds for 6164 timepoints against 89 seconds for 9601 before.
+     - The bench clock's input cell, an sg13g2_buf_1 whose only load was the bridge, switched in tens of picoseconds, and the solver took about 25 steps through each of its edges on the matrix of the whole regulator. Held idle for 16 us the deck took 2263 timepoints with the clock running and 680 with it stopped. Clock edges of 50 ns (2282) or 1 ns (2220), 30 fF on the cell's output (2936) and trtol=20 (2263) did not help.
+     - The clock reaches its bridge through its 1 kOhm alone (999 timepoints idle). A startup run took 27 CPU seconds for 3323 timepoints, with every figure at tt within 0.01 mV. The quiescent current fell from 17.041 to 17.016 uA, the cell's own switching current.
+   * - With the clock's input cell removed, every mismatch sample of the startup rows read differently, and the worst start-up fall moved from 17.0 mV (ff_wcs_1p32V_85C) to 17.4 mV (ss), although the runs without mismatch moved by 0.5 mV at most.
+     - The kit's mismatch is drawn for each device as ngspice expands the netlist, and the cell's four devices stood before the regulator's, so every sample is a new draw of the same statistics.
+     - Kept. The 44 startup runs were run again with the cell in place and the search of 19 cycles, so on the earlier draw. Against the CI run of 94add7d no sampled figure moved by more than 0.01 mV in calibrated_output and startup_peak, 0.37 mV in startup_fall and 0.015 points in untrimmed_error.
+   * - Without mismatch the start-up peak and fall at ff_wcs_1p32V_85C rose by 0.52 and 0.51 mV once the clock's input cell was removed. With a 10 ns step limit each of the two gave its 40 ns figures within 0.02 mV, so the move is not a numerical one.
+     - The co-simulated logic takes its reset state at its first clock edge. With the cell, which is powered from vin, that edge came only once vin had passed about half the supply, and the trim outputs sat near 0 V until then. Without it the first edge comes at 0.5 us, and the trim code is 16 for the whole ramp, as the flip-flops held in reset would give.
+     - Kept, as the nearer model of the logic at power-up. The other corners moved by 0.13 mV at most.
+   * - A 100 ns step limit in place of the 40 ns print step saved 5% of a startup run and 12% of a reset_cycle run.
+     - Between clock edges the step grows to its limit, which matters most where the code is held for long.
+     - Kept for reset_cycle, whose figures moved by less than 0.01 mV. Not kept for startup, where the start-up fall and peak moved by 0.13 mV for the 5%.
+   * - The quiescent current read 17.04 uA from 2 to 4 us after done against 16.98 uA 10 us after it.
+     - The supply current counts the current that charges the 500 pF load, and vout is still settling after the last trial and the release of the calibration divider. Read over 1 us, the figure is 16.58, 16.95, 17.02 and 17.01 uA from 0.5, 1, 2 and 3 us after done.
+     - Kept from 2 to 4 us after done, where the difference is 0.4% of the figure.
+
 Model
 -----
 

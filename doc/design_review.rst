@@ -25,7 +25,7 @@ The plan was reviewed before design work began. Each case below was worked by ha
    * - R3
      - The startup run ended before the quiescent window, so iq_ua had no samples, and calibration settling to cycle 40 needs 50 us after reset.
      - serious
-     - The startup run lasts 56 us, vout_cal and iq_ua are means over 50 to 54 us, and the search takes 30 cycles.
+     - The startup run lasts 56 us, vout_cal and iq_ua are means over 50 to 54 us, and the search takes 30 cycles. Since F17 the run lasts 33 us, both are means from 2 to 4 us after done, and the search takes 19 cycles.
      - startup bench, rows quiescent and calibration_cycles
    * - R4
      - A model with a linear transconductance and no gate capacitance gives a droop 13 to 20% below the transistors.
@@ -164,3 +164,33 @@ The records of a clean CI run of the drawn core (every corner, 10 samples where 
      - minor
      - The figures were corrected in the datasheet and the README from the model bench, which now prints the pass-to-sense ratio at 0.1 and 5 mA, the tail at 0.1 mA and the largest sense current, and from ``make margins``. At ss the 5 mA load draws 40.6 uA of the 46.1 uA cap, which the datasheet states.
      - model bench (replica ratio, tail and cap at each corner), ``make margins``
+
+Review of the plan for supply edges and CI time
+-----------------------------------------------
+
+The records of a clean CI run of the drawn blocks were read for the cost of each bench, and the trim search was worked by hand against the settling of the loop. The findings below were mended in the logic, the benches and the scripts, and no limit was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 32 15
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F17
+     - CI took 37 to 43 minutes and 256 to 291 CPU minutes on 8 cores, over its aim of 30 minutes, and would pass the 120-minute limit on 2 cores. The four reset_cycle runs started after the 44 startup runs.
+     - serious
+     - The search takes 19 cycles instead of 30, each wait set by the trim_settle bench with a margin of 1.5 or more. The startup and reset_cycle transients end 0.5 us after windows that follow done. The bench clock reaches its bridge without an input cell, and reset_cycle takes time steps up to 100 ns. A clean CI run took 8.2 minutes and 51 CPU minutes here, against 18.0 minutes and 124 CPU minutes for 94add7d on the same machine. The reset_cycle runs, the longest at about 70 s each, end before the last startup runs.
+     - README, section CI time (``make cost`` on the run folders of a clean CI run)
+   * - F18
+     - The first trial of the search moves the live output by about 3% (to 0.775 V at every corner) for the whole first bit, and a warm reset repeats it. No limit is broken, but the datasheet did not say so.
+     - minor
+     - The datasheet states the swing (section Operation). The trial at code 8 now lasts 3 cycles instead of 4.
+     - datasheet, section Operation, and the startup and reset_cycle records in doc/startup_tt.png and doc/reset_cycle_tt.png
+   * - B10
+     - A search set by the loop's settling (about 19 cycles) and windows that follow done shorten the startup transient from 56 to about 33 us, but reset_cycle keeps its 50 us hold and 20 us warm reset, so the hand estimate was 187 CPU minutes against a budget of 180. A larger maximum time step does not pay, because the bench clock's edges set the time steps.
+     - serious
+     - The budget is 25 minutes and 180 CPU minutes for the CI work. The clock's edges cost most of the time steps through the input cell that they drove, and the cell was removed. The measured run took 41% of the CPU time of 94add7d on the same machine, where the estimate gave 73%.
+     - README, section CI time (``make cost`` on the run folders of a clean CI run)

@@ -30,33 +30,36 @@ hutch-vreg is an output-capacitorless low-dropout regulator for the always-on do
 
 ## Results
 
-Every figure below comes from `signoff run signoff/hutch_vreg.toml` on 2026-12-21, the run that `make check` makes. Every analog block is simulated from its extracted layout (capacitance only) and the logic's buffer cells from the kit's own layout, with estimated wire loads on the nets between blocks, which are not drawn. The typical column is tt_1p20V_25C. The worst is over tt_1p20V_25C, ss_1p08V_m20C and ff_1p32V_85C, and ff_wcs_1p32V_85C (fast MOS against wcs passives) where a row runs there. Rows with samples use 10 fixed-seed mismatch samples at each corner. The datasheet has every corner, the crossings, the margins over load and the calibration's error budget.
+Every figure below comes from `signoff run signoff/hutch_vreg.toml` on 2026-12-21, the run that `make check` makes. Every analog block is simulated from its extracted layout (capacitance only) and the logic's buffer cells from the kit's own layout (the bench clock reaches its bridge without a cell), with estimated wire loads on the nets between blocks, which are not drawn. The typical column is tt_1p20V_25C. The worst is over tt_1p20V_25C, ss_1p08V_m20C and ff_1p32V_85C, and ff_wcs_1p32V_85C (fast MOS against wcs passives) where a row runs there. Rows with samples use 10 fixed-seed mismatch samples at each corner. The datasheet has every corner, the crossings, the margins over load and the calibration's error budget.
 
 | Row | Limit | Typical | Worst | Bench | Source |
 |---|---|---|---|---|---|
 | function_typical | 0.788 to 0.812 V | 0.7983 V | (typical only) | startup | extracted |
 | function_corners | 0.788 to 0.812 V | 0.7983 V | 0.7970 V (ff) | startup | extracted |
-| calibrated_output | 0.788 to 0.812 V | 0.7955 to 0.8011 V | 0.7955 V (tt) | startup, samples | extracted |
-| untrimmed_error | printed | -0.02 to +0.66% | +0.92% (ff) | startup, samples | extracted |
+| calibrated_output | 0.788 to 0.812 V | 0.7962 to 0.8002 V | 0.7962 V (tt) | startup, samples | extracted |
+| untrimmed_error | printed | +0.15 to +0.45% | +0.69% (ff) | startup, samples | extracted |
 | droop | 0.2 V at most | 0.135 V | 0.160 V (ff) | load_step | extracted |
 | phase_margin | 45 deg at least | 63.5 deg (0.1 mA), 84.2 deg (5 mA) | 56.1 deg (ff, 0.1 mA) | loop_gain | extracted |
 | quiescent | 60 uA at most | 17.0 uA | (typical only) | startup | extracted |
 | psrr_1k | 40 dB at least | 48.9 dB | 48.2 dB (ss) | psrr | extracted |
 | psrr_1k_low_supply (own row) | 40 dB at least | | 46.9 dB (ff at 1.08 V) | psrr | extracted |
-| calibration_cycles | 40 at most | 30 | 31 | startup, samples | extracted |
-| startup_peak | 0.88 V at most | 0.808 to 0.831 V | 0.831 V (tt) | startup, samples | extracted |
-| startup_peak_crossed (own row) | 0.88 V at most | | 0.820 V (ff_wcs) | startup, samples | extracted |
-| startup_fall (own row) | 20 mV at most | 6.1 to 12.5 mV | 17.0 mV (ff_wcs) | startup, samples | extracted |
+| calibration_cycles | 40 at most | 19 | 19 | startup, samples | extracted |
+| startup_peak | 0.88 V at most | 0.807 to 0.813 V | 0.829 V (ss) | startup, samples | extracted |
+| startup_peak_crossed (own row) | 0.88 V at most | | 0.819 V (ff_wcs) | startup, samples | extracted |
+| startup_fall (own row) | 20 mV at most | 6.6 to 11.4 mV | 17.4 mV (ss) | startup, samples | extracted |
 | reset_held (own row) | 1.5% at most | 0.21% | 0.47% (ff_wcs) | reset_cycle | extracted |
 | reset_warm (own row) | 1.5% at most | 0.25% | 0.56% (ff) | reset_cycle | extracted |
-| reset_calibrated_first, reset_calibrated_second (own rows) | 0.788 to 0.812 V | 0.7984 V | 0.7970 V (ff) | reset_cycle | extracted |
+| reset_calibrated_first, reset_calibrated_second (own rows) | 0.788 to 0.812 V | 0.7983 V | 0.7970 V (ff) | reset_cycle | extracted |
+| trial_settle (own row) | 1333 ns at most | 776 ns | 1296 ns (ff_wcs) | trim_settle | extracted |
+| enable_settle (own row) | 1333 ns at most | 818 ns | 946 ns (ff_wcs) | trim_settle | extracted |
+| ramp_settle (own row) | 3333 ns at most | 2754 ns | 2754 ns (tt) | trim_settle | extracted |
 | model_droop | 15% at most | 3.5% | 5.7% (ff) | model | model against the extracted blocks |
 | psrr_1m (stretch) | 20 dB at least | 14.5 dB | 12.4 dB (ss), unmet | psrr | extracted |
 | bias_startup | 0.5 uA at least | 1.04 uA | 0.69 uA (ss) | bias_start | extracted |
 | bias_restart (own row) | 0.5 uA at least | 1.04 uA | 0.69 uA (ss) | bias_restart | extracted |
 | logic_bench | 0 failures | 0 | (no corner) | logic | logic in Icarus, with the model set from the blocks at tt through d_cosim |
-| logic_setup_slack | 0 ns at least | 798.655 ns | (worst of slow and fast) | flow | routed logic |
-| logic_hold_slack | 0 ns at least | 0.178 ns | (worst of slow and fast) | flow | routed logic |
+| logic_setup_slack | 0 ns at least | 798.864 ns | (worst of slow and fast) | flow | routed logic |
+| logic_hold_slack | 0 ns at least | 0.175 ns | (worst of slow and fast) | flow | routed logic |
 | logic_route_violations | 0 at most | 0 | (no corner) | flow | routed logic |
 
 Every analog block is drawn and has its own configuration of kind analog, which checks DRC, LVS and the extraction and holds its rows on the block alone. All seven end in `SIGNOFF PASS`. Rows with samples use 10 fixed-seed mismatch samples at each corner.
@@ -72,7 +75,27 @@ Every analog block is drawn and has its own configuration of kind analog, which 
 | signoff/comparator.toml | comparator_decisions, wrong decisions 3 mV either side of 0.75 V, samples | 0 | 0 at each corner | 75.0 x 85.5 um |
 | signoff/supply_monitor.toml | ready_threshold, supply at which ready rises, samples | 0.85 to 1.0 V | 0.907 to 0.917 / 0.893 to 0.904 / 0.916 to 0.925 V | 65.0 x 84.9 um |
 
-The regulator's run ended in `SIGNOFF OPEN`. Two items stand in `signoff/pending`: the unmet stretch row psrr_1m, and the planted fault startup_branch, which bias_startup does not catch because the bias core starts from its own wiring capacitance during the supply ramp on the extracted layout. The same patch, planted again against the row bias_restart (a bench clamp holds the core at zero current with the supply up and is then released), is caught at ss. At tt and ff the off-current of the core's ratio units restarts the faulted core within that run. The faults boost_mirror (caught by droop), core_ratio (caught by bias_startup), replica_via (caught by LVS of the pass device) and sar_keep (caught by the logic bench) are caught. The model's droop lies 3.5 to 5.7% under the transistors' at the four corners, and with the boost-mirror fault it moved with them in the earlier run with the core drawn (0.178 against 0.179 V at tt). `.ci/run` on a clean clone of the final commit took 42.6 minutes on 8 cores and 291 CPU minutes (287 user, 4 system), 35.1 minutes of it in the regulator's benches and 4.5 in its planted faults, which is over the aim of 30 minutes and about 200 CPU minutes. The run before it, on a clone whose only differences are the supply monitor's track order and its bench's shunt, took 29.4 minutes and 190 CPU minutes (187 user, 3 system), 23.0 minutes of it in the regulator's benches. The machine's speed varied over the day: a startup deck of the earlier design took 170 CPU seconds alone in the morning and 194 seconds alone after the final run, and the final startup deck 241 seconds alone after it. The 44 startup runs (about 4.3 CPU minutes each in the final run) and the four reset_cycle runs (about 11 each) set the total. On a machine with 2 cores the final run would take about 146 minutes and the one before it about 95.
+The regulator's run ended in `SIGNOFF OPEN`. Two items stand in `signoff/pending`: the unmet stretch row psrr_1m, and the planted fault startup_branch, which bias_startup does not catch because the bias core starts from its own wiring capacitance during the supply ramp on the extracted layout. The same patch, planted again against the row bias_restart (a bench clamp holds the core at zero current with the supply up and is then released), is caught at ss. At tt and ff the off-current of the core's ratio units restarts the faulted core within that run. The faults boost_mirror (caught by droop), core_ratio (caught by bias_startup), replica_via (caught by LVS of the pass device) and sar_keep (caught by the logic bench) are caught. The model's droop lies 3.5 to 5.7% under the transistors' at the four corners, and with the boost-mirror fault it moved with them in the earlier run with the core drawn (0.178 against 0.179 V at tt).
+
+## CI time
+
+`.ci/run` on a clean clone of 0e8e061, with ../shared beside it, an empty HOME and CI=true, took 8.2 minutes on this machine's 8 cores and 51.4 CPU minutes (50.2 user, 1.1 system). The later commits change only documents. A clean clone of 94add7d, the design before the trim search was set by its settling, run the same way on the same machine earlier the same day, took 18.0 minutes and 123.9 CPU minutes. The machine's speed varies from day to day: the same 94add7d took 37.3 minutes and 256 CPU minutes in an earlier review. By its CPU time, the run of 0e8e061 would take about 30 minutes on 2 cores.
+
+`make cost` (scripts/ci_cost.py) reads the table below from the run folders that `make check` leaves in build/signoff. A run's seconds run from its command file to its log, and they are close to CPU seconds while 8 runs share 8 cores. The seven block configurations run side by side with 8 runs each, so their seconds include waiting for a core. Timepoints are ngspice's own count (rusage) at tt_1p20V_25C: for 0e8e061 from the CI run, and for 94add7d from its decks run again at tt with rusage added, side by side with the new ones.
+
+| Bench | Runs | Seconds a run, 94add7d | Seconds a run, 0e8e061 | Timepoints at tt, 94add7d | Timepoints at tt, 0e8e061 | Run seconds, 94add7d | Run seconds, 0e8e061 |
+|---|---|---|---|---|---|---|---|
+| startup | 44 | 97 to 141 | 26 to 36, and 101 for one tt sample | 9601 | 3323 | 4839 | 1375 |
+| reset_cycle | 4 | 270 to 297 | 69 to 72 | 24421 | 7691 | 1137 | 279 |
+| trim_settle | 4 | | 28 to 31 | | 4321 | | 116 |
+| load_step, loop_gain, psrr, model, bias_start, bias_restart, logic, flow | 31 run folders | 5 to 55 | 6 to 66 | | | 560 | 590 |
+| planted faults of the regulator | 5 faults (74 run folders) | | | | | 590 | 459 |
+| seven block configurations (rows, DRC, LVS, extraction) | 152 run folders | | | | | 1563 | 1213 |
+| all | | | | | | 8694 | 4036 |
+
+Three things cut the cost. The search takes 19 cycles instead of 30, and the startup and reset_cycle transients end 0.5 us after their last window, which lies 2 to 4 us after done (33 us instead of 56 us for startup, 126 us instead of 145 us for reset_cycle). The bench clock reaches the logic's bridge without an input cell, whose switching took more than half of the time steps. reset_cycle, which holds one code for most of its run, takes its time step up to 100 ns. The design notes give the paired runs behind each, and what was tried and dropped.
+
+Rows run in the order in which they are listed, the specification's rows first. The four reset_cycle runs, the longest at about 70 s each, start 4.2 minutes into the signoff runs and end at 5.6 minutes, before the last ten startup runs at ff_wcs_1p32V_85C. These end the regulator's benches at 6.1 minutes, so its benches end with runs of about 25 s rather than with the long ones, and its planted faults end at 8.0 minutes.
 
 ## Set-up and use
 
@@ -85,6 +108,7 @@ The project needs the tools of the machine image: ngspice 45 with the IHP SG13G2
 | `make layout` | draws the seven analog blocks into `build/gds` (`make layout-png` also redraws their pictures in `doc/`) |
 | `make crossings`, `make margins`, `make comparator-budget` | runs outside CI, recorded in the datasheet: each block's shortest bench at the crossings of the specification's ranges, the loop gain from 0.1 to 5 mA, and the comparator's noise, preamp offset and trip points |
 | `make plots` | runs the startup and reset_cycle benches at the typical corner and redraws `doc/startup_tt.png` and `doc/reset_cycle_tt.png` |
+| `make cost` | prints the runs, seconds and timepoints of every bench of the last `make check`, read from its run folders in `build/signoff` |
 | `make curves` | runs the load_step, loop_gain, psrr and model benches and the trim sweep at the typical corner and redraws the datasheet's curves |
 | `make model-records` | runs the model bench at the typical corner, then the long load-step records and the calibration over the whole trim range on the model, and writes `doc/model_records.rst` |
 | `make flow` | takes the trim logic through the stock OpenROAD flow into `build/flow` and prints its slacks and violations (CI runs it inside the flow bench) |
@@ -97,9 +121,9 @@ The project needs the tools of the machine image: ngspice 45 with the IHP SG13G2
 | `rtl/sar_trim.sv` | the start-up trim state machine |
 | `model/regulator.va` | the regulator's Verilog-A model, compiled by OpenVAF |
 | `flow/` | the OpenROAD flow script of the trim logic, its configuration, constraints and notes |
-| `benches/` | ngspice decks: startup, reset_cycle, load_step, loop_gain, psrr, bias_start, bias_restart and comparator_noise for the regulator, ota_gain, bias_core, pass_ratio, fb_codes, cal_ratio, comparator_decisions and monitor_threshold for the drawn blocks alone, comparator_trip with its configuration `comparator_trip.toml` for `make comparator-budget`, with `fixtures.spice` (the 500 pF load and the idle trim code), `logic_io.spice`, which runs the state machine through d_cosim and Icarus behind kit standard cells, `sar_trim_reset.sv`, the Icarus reset test, `model/`, the model bench's characterisation decks and the long records' deck, `trim_sweep.sp`, and `crossings.toml` and `curves.toml`, the configurations run by `make crossings` and `make curves` |
+| `benches/` | ngspice decks: startup, reset_cycle, trim_settle, load_step, loop_gain, psrr, bias_start, bias_restart and comparator_noise for the regulator, ota_gain, bias_core, pass_ratio, fb_codes, cal_ratio, comparator_decisions and monitor_threshold for the drawn blocks alone, comparator_trip with its configuration `comparator_trip.toml` for `make comparator-budget`, with `fixtures.spice` (the 500 pF load and the idle trim code), `logic_io.spice`, which runs the state machine through d_cosim and Icarus behind kit standard cells, `sar_trim_reset.sv`, the Icarus reset test, `model/`, the model bench's characterisation decks and the long records' deck, `trim_sweep.sp`, and `crossings.toml` and `curves.toml`, the configurations run by `make crossings` and `make curves` |
 | `layout/` | one gdstk file a drawn block, which draws it from the kit's own PCells into `build/gds/` (`make layout`), and `common.py`, the device and wiring helpers that they share |
-| `scripts/` | `merge_fingers.py`, which folds the parallel fingers of an extracted netlist into one instance, the divider netlist generator (`ip/feedback_divider.spice` and `ip/cal_divider.spice` are its output, checked by `make check`), the startup bench's waveform figures, the model bench, the long records, the logic bench, the flow's figures and the datasheet plots |
+| `scripts/` | `merge_fingers.py`, which folds the parallel fingers of an extracted netlist into one instance, the divider netlist generator (`ip/feedback_divider.spice` and `ip/cal_divider.spice` are its output, checked by `make check`), the startup and reset_cycle benches' waveform figures, the trim_settle bench's settling figures, the CI cost table, the model bench, the long records, the logic bench, the flow's figures and the datasheet plots |
 | `tests/` | tests of the project's own measurement and netlist code, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the locked limits, the regulator's configuration, one configuration of kind analog for each drawn block, and the list of open items |
 | `doc/` | datasheet, design review, design notes, the datasheet's curves and one picture of each drawn block (written by `make plots`, `make curves` and `make layout-png`), and `model_records.rst`, written by `make model-records` |
