@@ -15,36 +15,33 @@ class BadRun(Exception):
 
 
 def run_cost(folder):
-    """Seconds from each command file of a run folder to its log, added up, and ngspice's own figures where
-    it printed them. A run.log beside a run folder is a planted fault's own signoff run, whose runs are
-    counted where they are."""
+    """Seconds from each command file of a run folder to its log, added up, and the timepoints that ngspice
+    printed. A run.log beside a run folder is a planted fault's own signoff run, whose runs are counted
+    where they are."""
     folder = Path(folder)
     commands = sorted(folder.glob("*.log.cmd"))
     if not commands:
         raise BadRun(f"{folder}: no command file")
-    seconds = 0.0
-    start, end = None, None
+    spans = []
     for command in commands:
         log = command.with_suffix("")
         if not log.is_file():
             raise BadRun(f"{folder}: no log beside {command.name}")
         if log.name == "run.log" and (folder / "run").is_dir():
             continue
-        seconds += log.stat().st_mtime - command.stat().st_mtime
-        start = min(filter(None, (start, command.stat().st_mtime)))
-        end = max(filter(None, (end, log.stat().st_mtime)))
+        spans.append((command.stat().st_mtime, log.stat().st_mtime))
+    if not spans:
+        spans = [(command.stat().st_mtime, command.with_suffix("").stat().st_mtime) for command in commands]
     text = (folder / "run.log").read_text(errors="replace") if (folder / "run.log").is_file() else ""
     points = [int(value) for value in TIMEPOINTS.findall(text)]
-    analysis = [float(value) for value in ANALYSIS.findall(text)]
     deck = (folder / "run.sp").read_text(errors="replace") if (folder / "run.sp").is_file() else ""
-    if re.search(r"^rusage\b", deck, re.MULTILINE) and not (points and analysis):
+    if re.search(r"^rusage\b", deck, re.MULTILINE) and not (points and ANALYSIS.search(text)):
         raise BadRun(f"{folder}: the deck asks for rusage, and its log has no timepoints or analysis time")
     return {
-        "seconds": seconds,
-        "start": start if start is not None else min(command.stat().st_mtime for command in commands),
-        "end": end if end is not None else max(command.with_suffix("").stat().st_mtime for command in commands),
+        "seconds": sum(end - start for start, end in spans),
+        "start": min(start for start, _ in spans),
+        "end": max(end for _, end in spans),
         "timepoints": sum(points) if points else None,
-        "analysis_s": sum(analysis) if analysis else None,
     }
 
 

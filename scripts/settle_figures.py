@@ -5,12 +5,14 @@ after cal_en rises and after each trim step, each to within a tenth of a step.""
 import argparse
 import sys
 
-from startup_figures import BadRecord, crossings, read_record, report
+from startup_figures import BadRecord, column, crossings, mean_between, read_record, report
 
 FRACTION = 0.1
 FINAL_WINDOW = 200e-9
+
+# the final value is read clear of the next event's edge, which starts before its midpoint
+GUARD = 20e-9
 DRIFT_WINDOW = 500e-9
-STEP_AFTER_END = 1e-12
 SAME_EDGE = 20e-9
 PROBE = 50e-9
 RAMP_END = 0.999
@@ -21,11 +23,8 @@ SIGNALS = ("vout", "tap", "preamp")
 BITS = {"v(trim4)": 16, "v(trim3)": 8, "v(trim0)": 1}
 
 
-def mean_before(time, signal, stop, span=FINAL_WINDOW):
-    values = [value for t, value in zip(time, signal) if stop - span <= t < stop]
-    if len(values) < 2:
-        raise BadRecord(f"fewer than two points in the {span * 1e9:g} ns before {stop * 1e6:.3f} us")
-    return sum(values) / len(values)
+def final_value(time, signal, stop):
+    return mean_between(time, signal, stop - GUARD - FINAL_WINDOW, stop - GUARD)
 
 
 def settle_time(time, signal, start, stop, final, band):
@@ -78,7 +77,7 @@ def figures(record):
     time = record["time"]
     end = time[-1]
     half = max(record["v(cal_en)"]) / 2
-    signals = {name: record[name if name in record else f"v({name})"] for name in SIGNALS}
+    signals = {name: column(record, name) for name in SIGNALS}
 
     enable = crossings(time, record["v(cal_en)"], half)
     if len(enable) != 1:
@@ -90,8 +89,8 @@ def figures(record):
     if any(before == after for _, before, after in steps):
         raise BadRecord("a trim bit switched without changing the code")
     starts = [enabled] + [edge for edge, _, _ in steps]
-    stops = starts[1:] + [end + STEP_AFTER_END]
-    finals = {name: [mean_before(time, signal, stop) for stop in stops] for name, signal in signals.items()}
+    stops = starts[1:] + [end]
+    finals = {name: [final_value(time, signal, stop) for stop in stops] for name, signal in signals.items()}
 
     # the band after cal_en and after the ramp is a tenth of the signal's own one-code step
     unit = {name: [] for name in SIGNALS}
@@ -119,7 +118,7 @@ def figures(record):
     ramp_end = next(t for t, value in zip(time, supply) if value >= RAMP_END * max(supply))
     if ramp_end >= enabled:
         raise BadRecord("the supply ramp ends after cal_en")
-    quiet = mean_before(time, signals["vout"], enabled)
+    quiet = final_value(time, signals["vout"], enabled)
     found["ramp_vout_ns"] = settle_time(time, signals["vout"], ramp_end, enabled, quiet, band["vout"]) * 1e9
 
     found["trial_settle_ns"] = max(value for name, value in found.items() if name.startswith(("vout_", "tap_")))

@@ -30,7 +30,6 @@ def test_known_run(tmp_path):
     cost = ci_cost.run_cost(folder)
     assert cost["seconds"] == pytest.approx(90.0)
     assert cost["timepoints"] == 6164
-    assert cost["analysis_s"] == pytest.approx(88.5)
 
 
 def test_post_script_counts_in_the_run(tmp_path):
