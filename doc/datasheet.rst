@@ -163,9 +163,9 @@ The transistor figures below come from ``signoff run signoff/hutch_vreg.toml`` o
      - 1333 ns at most
      - 776 ns
      - 933 ns
-     - 1193 ns
-     - 1296 ns
-     - 37 ns
+     - 1194 ns
+     - 1298 ns
+     - 35 ns
      - extracted, trim_settle
    * - enable_settle, vout, the tap and the preamp after cal_en (own row)
      - 1333 ns at most
@@ -180,7 +180,7 @@ The transistor figures below come from ``signoff run signoff/hutch_vreg.toml`` o
      - 2754 ns
      - 2251 ns
      - 1485 ns
-     - 1159 ns
+     - 1160 ns
      - 579 ns
      - extracted, trim_settle
    * - quiescent at 0.1 mA
@@ -478,7 +478,7 @@ The routed logic has 1804 um2 of cells in a 70 by 70 um core. The flow's ``make 
 Trim settling
 -------------
 
-The waits of the search are set by the trim_settle bench (benches/trim_settle.sp, figures by scripts/settle_figures.py). It ramps the supply in 10 us at 0.1 mA with code 16 and cal_en low, raises cal_en 8 us after the ramp, and then steps the code from 16 to 24 and back, from 16 to 8 and back, and from 16 to 17 and back, 3 us apart. The state machine's outputs are bench sources through 1 kOhm with 5 ns edges. After each step the bench reads how long vout and the calibration tap take to come and stay within a tenth of the step, and the preamp's differential output too for the one-code steps, where it is not driven into its limits. After the ramp and after cal_en the band is a tenth of the signal's own one-code step (0.33 mV at vout). The final value of a segment is its mean over the 200 ns before the next event, and a segment whose last 500 ns still move by a quarter of its band fails the bench.
+The waits of the search are set by the trim_settle bench (benches/trim_settle.sp, figures by scripts/settle_figures.py). It ramps the supply in 10 us at 0.1 mA with code 16 and cal_en low, raises cal_en 8 us after the ramp, and then steps the code from 16 to 24 and back, from 16 to 8 and back, and from 16 to 17 and back, 3 us apart. The state machine's outputs are bench sources through 1 kOhm with 5 ns edges. After each step the bench reads how long vout and the calibration tap take to come and stay within a tenth of the step, and the preamp's differential output too for the one-code steps, where it is not driven into its limits. After the ramp and after cal_en the band is a tenth of the signal's own one-code step (0.33 mV at vout). The final value of a segment is its mean over 200 ns ending 20 ns before the next event, and a segment whose last 500 ns still move by a quarter of its band fails the bench.
 
 .. list-table:: trim_settle bench, every block extracted, no mismatch, 0.1 mA, settling in ns (CI run of the Results section)
    :header-rows: 1
@@ -489,30 +489,30 @@ The waits of the search are set by the trim_settle bench (benches/trim_settle.sp
      - ff_1p32V_85C
      - ff_wcs_1p32V_85C
    * - vout, code 16 to 24 and 24 to 16
-     - 647, 771
+     - 647, 770
      - 779, 927
-     - 1063, 1188
+     - 1062, 1188
      - 678, 812
    * - vout, code 16 to 8 and 8 to 16
-     - 770, 670
-     - 927, 806
+     - 769, 669
+     - 927, 805
      - 1184, 1074
-     - 812, 708
+     - 811, 707
    * - vout, code 16 to 17 and 17 to 16
      - 612, 639
-     - 744, 767
-     - 1094, 1109
-     - 1259, 1287
+     - 745, 767
+     - 1091, 1108
+     - 1256, 1290
    * - trial_settle, slowest of vout and the tap over the six steps (own row, 1333 at most)
      - 776
      - 933
-     - 1193
-     - 1296
+     - 1194
+     - 1298
    * - preamp, code 16 to 17 and 17 to 16
-     - 643, 676
+     - 642, 676
      - 772, 810
      - 1076, 1156
-     - 667, 1386
+     - 666, 1389
    * - enable_settle, slowest of vout, the tap and the preamp after cal_en (own row, 1333 at most)
      - 818
      - 795
@@ -522,24 +522,24 @@ The waits of the search are set by the trim_settle bench (benches/trim_settle.sp
      - 2754
      - 2251
      - 1485
-     - 1159
+     - 1160
    * - Left at the strobe, 2 us after a step, largest share of the step
      - 0.4%
      - 0.7%
      - 1.7%
-     - 2.1%
+     - 2.2%
    * - One code at vout
      - 3.35 mV
      - 3.35 mV
      - 3.32 mV
      - 3.33 mV
    * - Preamp output step over the tap step, one code, a large-signal ratio
-     - 37.2
-     - 31.8
-     - 37.4
-     - 36.4
+     - 37.0
+     - 31.7
+     - 37.3
+     - 36.0
 
-The tap follows vout within 6 to 23 ns. The one-code steps at ff_wcs_1p32V_85C are the slowest, because vout overshoots them by about 11% and returns slowly. Each wait of the state machine is the fewest whole cycles that hold 1.5 times the slowest figure that it covers:
+The tap follows vout within 5 to 8 ns. The one-code steps at ff_wcs_1p32V_85C are the slowest, because vout overshoots them by about 11% and returns slowly. Each wait of the state machine is the fewest whole cycles that hold 1.5 times the slowest figure that it covers:
 
 .. list-table:: Waits of the search against the trim_settle bench
    :header-rows: 1
@@ -553,7 +553,7 @@ The tap follows vout within 6 to 23 ns. The one-code steps at ff_wcs_1p32V_85C a
    * - From a trim step to its strobe (CYCLES_PER_BIT = 3)
      - 2
      - 2 us
-     - 1296 ns (trial_settle, ff_wcs_1p32V_85C)
+     - 1298 ns (trial_settle, ff_wcs_1p32V_85C)
      - 1.54
      - 0.77
    * - From cal_en to the first strobe (BIAS_CYCLES = 0)
@@ -569,7 +569,7 @@ The tap follows vout within 6 to 23 ns. The one-code steps at ff_wcs_1p32V_85C a
      - 1.82
      - 1.45
 
-The preamp output is not part of trial_settle. At ff_wcs_1p32V_85C it settles within 1386 ns of a one-code step, 90 ns after the tap, which leaves a margin of 1.44 at the strobe. What is left there is at most 2.1% of a step at every corner, on a step of 8 codes at ff_wcs_1p32V_85C, which is 0.17 of a code. The rows trial_settle, enable_settle and ramp_settle hold the margins in CI. They run without mismatch.
+The preamp output is not part of trial_settle. At ff_wcs_1p32V_85C it settles within 1389 ns of a one-code step, 91 ns after the tap, which leaves a margin of 1.44 at the strobe. What is left at the strobe is at most 2.2% of a step at every corner, on a step of 8 codes at ff_wcs_1p32V_85C, which is 0.17 of a code. The rows trial_settle, enable_settle and ramp_settle hold the margins in CI. They run without mismatch.
 
 Stability
 ---------

@@ -289,10 +289,13 @@ The runs below are paired runs of the named deck at tt_1p20V_25C, started side b
      - Fix
    * - The first cut of the trim_settle deck read the ramp settling against the output 4 us after the ramp, and its figures were 2748, 2254, 1572 and 1779 ns at tt, ss, ff and ff_wcs_1p32V_85C.
      - The final value of each segment is read just before the next event, and 4 us after the ramp the output was still moving at ff and ff_wcs, so the figure depended on where the segment ended.
-     - cal_en comes 8 us after the ramp (2754, 2251, 1485 and 1159 ns), and the script fails any segment whose last 500 ns move by more than a quarter of its band.
-   * - Counted with the preamp output, the slowest one-code trial at ff_wcs_1p32V_85C settles in 1386 ns, a margin of 1.44 against the 2 cycles between a step and its strobe.
-     - vout overshoots a one-code step by about 11% there and returns slowly, and the preamp's own pole adds about 90 ns to the tap's 1296 ns.
-     - Kept at 3 cycles a bit, because vout and the tap, which the schedule is set by, hold a margin of 1.54. The trim_settle bench prints what is left at the strobe, at most 2.1% of a step over the four corners (ff_wcs_1p32V_85C, on a step of 8 codes, 0.17 of a code).
+     - cal_en comes 8 us after the ramp (2754, 2251, 1485 and 1160 ns), and the script fails any segment whose last 500 ns move by more than a quarter of its band.
+   * - With the final values read by the startup script's window mean up to the next event, the exact test of the ramp settling read 2722 ns against 2703 ns.
+     - The mean is weighted by time and so takes in the start of the next event's edge, which begins before the edge's midpoint, where the event is placed.
+     - The final value is the mean over 200 ns ending 20 ns before the next event. The CI figures moved by 19 ns at most (the tap's one-code step at ff_wcs_1p32V_85C) against the earlier plain mean of the samples.
+   * - Counted with the preamp output, the slowest one-code trial at ff_wcs_1p32V_85C settles in 1389 ns, a margin of 1.44 against the 2 cycles between a step and its strobe.
+     - vout overshoots a one-code step by about 11% there and returns slowly, and the preamp's own pole adds about 90 ns to the tap's 1298 ns.
+     - Kept at 3 cycles a bit, because vout and the tap, which the schedule is set by, hold a margin of 1.54. The trim_settle bench prints what is left at the strobe, at most 2.2% of a step over the four corners (ff_wcs_1p32V_85C, on a step of 8 codes, 0.17 of a code).
    * - With the search shortened to 19 cycles, a startup run at tt still took 57 CPU seconds for 6164 timepoints against 89 seconds for 9601 before.
      - The bench clock's input cell, an sg13g2_buf_1 whose only load was the bridge, switched in tens of picoseconds, and the solver took about 25 steps through each of its edges on the matrix of the whole regulator. Held idle for 16 us the deck took 2263 timepoints with the clock running and 680 with it stopped. Clock edges of 50 ns (2282) or 1 ns (2220), 30 fF on the cell's output (2936) and trtol=20 (2263) did not help.
      - The clock reaches its bridge through its 1 kOhm alone (999 timepoints idle). A startup run took 27 CPU seconds for 3323 timepoints, with every figure at tt within 0.01 mV. The quiescent current fell from 17.041 to 17.016 uA, the cell's own switching current.

@@ -182,7 +182,7 @@ The records of a clean CI run of the drawn blocks were read for the cost of each
    * - F17
      - CI took 37 to 43 minutes and 256 to 291 CPU minutes on 8 cores, over its aim of 30 minutes, and would pass the 120-minute limit on 2 cores. The four reset_cycle runs started after the 44 startup runs.
      - serious
-     - The search takes 19 cycles instead of 30, each wait set by the trim_settle bench with a margin of 1.5 or more. The startup and reset_cycle transients end 0.5 us after windows that follow done. The bench clock reaches its bridge without an input cell, and reset_cycle takes time steps up to 100 ns. A clean CI run took 8.2 minutes and 51 CPU minutes here, against 18.0 minutes and 124 CPU minutes for 94add7d on the same machine. The reset_cycle runs, the longest at about 70 s each, end before the last startup runs.
+     - The search takes 19 cycles instead of 30, each wait set by the trim_settle bench with a margin of 1.5 or more. The startup and reset_cycle transients end 0.5 us after windows that follow done. The bench clock reaches its bridge without an input cell, and reset_cycle takes time steps up to 100 ns. The final clean CI run took 9.5 minutes and 63 CPU minutes here (8.2 and 51 in an earlier run of the same design), against 18.0 minutes and 124 CPU minutes for 94add7d on the same machine. The reset_cycle runs, the longest, end before the last startup runs.
      - README, section CI time (``make cost`` on the run folders of a clean CI run)
    * - F18
      - The first trial of the search moves the live output by about 3% (to 0.775 V at every corner) for the whole first bit, and a warm reset repeats it. No limit is broken, but the datasheet did not say so.
@@ -192,5 +192,5 @@ The records of a clean CI run of the drawn blocks were read for the cost of each
    * - B10
      - A search set by the loop's settling (about 19 cycles) and windows that follow done shorten the startup transient from 56 to about 33 us, but reset_cycle keeps its 50 us hold and 20 us warm reset, so the hand estimate was 187 CPU minutes against a budget of 180. A larger maximum time step does not pay, because the bench clock's edges set the time steps.
      - serious
-     - The budget is 25 minutes and 180 CPU minutes for the CI work. The clock's edges cost most of the time steps through the input cell that they drove, and the cell was removed. The measured run took 41% of the CPU time of 94add7d on the same machine, where the estimate gave 73%.
+     - The budget is 25 minutes and 180 CPU minutes for the CI work. The clock's edges cost most of the time steps through the input cell that they drove, and the cell was removed. The final run took 51% of the CPU time of 94add7d on the same machine (41% in an earlier run of the same design), where the estimate gave 73%.
      - README, section CI time (``make cost`` on the run folders of a clean CI run)

@@ -50,7 +50,7 @@ Every figure below comes from `signoff run signoff/hutch_vreg.toml` on 2026-12-2
 | reset_held (own row) | 1.5% at most | 0.21% | 0.47% (ff_wcs) | reset_cycle | extracted |
 | reset_warm (own row) | 1.5% at most | 0.25% | 0.56% (ff) | reset_cycle | extracted |
 | reset_calibrated_first, reset_calibrated_second (own rows) | 0.788 to 0.812 V | 0.7983 V | 0.7970 V (ff) | reset_cycle | extracted |
-| trial_settle (own row) | 1333 ns at most | 776 ns | 1296 ns (ff_wcs) | trim_settle | extracted |
+| trial_settle (own row) | 1333 ns at most | 776 ns | 1298 ns (ff_wcs) | trim_settle | extracted |
 | enable_settle (own row) | 1333 ns at most | 818 ns | 946 ns (ff_wcs) | trim_settle | extracted |
 | ramp_settle (own row) | 3333 ns at most | 2754 ns | 2754 ns (tt) | trim_settle | extracted |
 | model_droop | 15% at most | 3.5% | 5.7% (ff) | model | model against the extracted blocks |
@@ -79,23 +79,23 @@ The regulator's run ended in `SIGNOFF OPEN`. Two items stand in `signoff/pending
 
 ## CI time
 
-`.ci/run` on a clean clone of 0e8e061, with ../shared beside it, an empty HOME and CI=true, took 8.2 minutes on this machine's 8 cores and 51.4 CPU minutes (50.2 user, 1.1 system). The later commits change only documents. A clean clone of 94add7d, the design before the trim search was set by its settling, run the same way on the same machine earlier the same day, took 18.0 minutes and 123.9 CPU minutes. The machine's speed varies from day to day: the same 94add7d took 37.3 minutes and 256 CPU minutes in an earlier review. By its CPU time, the run of 0e8e061 would take about 30 minutes on 2 cores.
+`.ci/run` on a clean clone of a68d2a3, with ../shared beside it, an empty HOME and CI=true, took 9.5 minutes on this machine's 8 cores and 62.7 CPU minutes (61.4 user, 1.3 system). The later commits change only documents. The same design at 0e8e061, whose settling script read its final values by a plain mean of the samples, took 8.2 minutes and 51.4 CPU minutes half an hour earlier, with every row but the three settling rows equal to the digit. A clean clone of 94add7d, the design before the trim search was set by its settling, run the same way on the same machine earlier the same day, took 18.0 minutes and 123.9 CPU minutes. The machine's speed varies from run to run: the same 94add7d took 37.3 minutes and 256 CPU minutes in an earlier review. By its CPU time, the run of a68d2a3 would take about 35 minutes on 2 cores.
 
-`make cost` (scripts/ci_cost.py) reads the table below from the run folders that `make check` leaves in build/signoff. A run's seconds run from its command file to its log, and they are close to CPU seconds while 8 runs share 8 cores. The seven block configurations run side by side with 8 runs each, so their seconds include waiting for a core. Timepoints are ngspice's own count (rusage) at tt_1p20V_25C: for 0e8e061 from the CI run, and for 94add7d from its decks run again at tt with rusage added, side by side with the new ones.
+`make cost` (scripts/ci_cost.py) reads the table below from the run folders that `make check` leaves in build/signoff. A run's seconds run from its command file to its log, and they are close to CPU seconds while 8 runs share 8 cores. The seven block configurations run side by side with 8 runs each, so their seconds include waiting for a core. Timepoints are ngspice's own count (rusage) at tt_1p20V_25C: for a68d2a3 from the CI run, and for 94add7d from its decks run again at tt with rusage added, side by side with the new ones.
 
-| Bench | Runs | Seconds a run, 94add7d | Seconds a run, 0e8e061 | Timepoints at tt, 94add7d | Timepoints at tt, 0e8e061 | Run seconds, 94add7d | Run seconds, 0e8e061 |
+| Bench | Runs | Seconds a run, 94add7d | Seconds a run, a68d2a3 | Timepoints at tt, 94add7d | Timepoints at tt, a68d2a3 | Run seconds, 94add7d | Run seconds, a68d2a3 |
 |---|---|---|---|---|---|---|---|
-| startup | 44 | 97 to 141 | 26 to 36, and 101 for one tt sample | 9601 | 3323 | 4839 | 1375 |
-| reset_cycle | 4 | 270 to 297 | 69 to 72 | 24421 | 7691 | 1137 | 279 |
-| trim_settle | 4 | | 28 to 31 | | 4321 | | 116 |
-| load_step, loop_gain, psrr, model, bias_start, bias_restart, logic, flow | 31 run folders | 5 to 55 | 6 to 66 | | | 560 | 590 |
-| planted faults of the regulator | 5 faults (74 run folders) | | | | | 590 | 459 |
-| seven block configurations (rows, DRC, LVS, extraction) | 152 run folders | | | | | 1563 | 1213 |
-| all | | | | | | 8694 | 4036 |
+| startup | 44 | 97 to 141 | 25 to 49, and 108 for one tt sample | 9601 | 3323 | 4839 | 1638 |
+| reset_cycle | 4 | 270 to 297 | 96 to 99 | 24421 | 7691 | 1137 | 389 |
+| trim_settle | 4 | | 38 to 46 | | 4321 | | 171 |
+| load_step, loop_gain, psrr, model, bias_start, bias_restart, logic, flow | 31 run folders | 5 to 55 | 7 to 91 | | | 560 | 844 |
+| planted faults of the regulator | 5 faults (74 run folders) | | | | | 590 | 493 |
+| seven block configurations (rows, DRC, LVS, extraction) | 152 run folders | | | | | 1563 | 1080 |
+| all | | | | | | 8694 | 4619 |
 
-Three things cut the cost. The search takes 19 cycles instead of 30, and the startup and reset_cycle transients end 0.5 us after their last window, which lies 2 to 4 us after done (33 us instead of 56 us for startup, 126 us instead of 145 us for reset_cycle). The bench clock reaches the logic's bridge without an input cell, whose switching took more than half of the time steps. reset_cycle, which holds one code for most of its run, takes its time step up to 100 ns. The design notes give the paired runs behind each, and what was tried and dropped.
+Three things cut the cost. The search takes 19 cycles instead of 30, and the startup and reset_cycle transients end 0.5 us after their last window, which lies 2 to 4 us after done (33 us instead of 56 us for startup, 126 us instead of 145 us for reset_cycle). The bench clock reaches the logic's bridge without an input cell, whose switching took more than half of the time steps. reset_cycle, which holds one code for most of its run, takes its time step up to 100 ns. The design notes give the paired runs behind each, and what was tried and dropped. The machine ran slower in the middle of the a68d2a3 run, where the startup runs took 34 to 49 s against 25 to 27 s at its start, and the short benches of the regulator took longer than in the 94add7d run for the same reason.
 
-Rows run in the order in which they are listed, the specification's rows first. The four reset_cycle runs, the longest at about 70 s each, start 4.2 minutes into the signoff runs and end at 5.6 minutes, before the last ten startup runs at ff_wcs_1p32V_85C. These end the regulator's benches at 6.1 minutes, so its benches end with runs of about 25 s rather than with the long ones, and its planted faults end at 8.0 minutes.
+Rows run in the order in which they are listed, the specification's rows first. The four reset_cycle runs, the longest at about 100 s each, start 4.9 minutes into the signoff runs and end at 6.8 minutes, before the last startup runs at ff_wcs_1p32V_85C. These end the regulator's benches at 7.4 minutes, so its benches end with startup runs rather than with the long ones, and its planted faults end at 9.3 minutes.
 
 ## Set-up and use
 
