@@ -8,8 +8,11 @@ BLOCKS := ota adaptive_bias pass_device feedback_divider cal_divider comparator 
 CORNERS := tt_1p20V_25C ss_1p08V_m20C ff_1p32V_85C
 CURVES := load_step loop_gain psrr model
 CROSSINGS := ss_1p32V_m20C ff_1p08V_85C ss_bcs_1p08V_m20C ff_wcs_1p32V_85C
+RAMPS := 1u 10u 30u 100u
+RAMP_CORNERS := tt_1p20V_25C,ss_1p08V_m20C,ff_1p32V_85C,ff_wcs_1p32V_85C
+SAMPLE_CORNERS := tt_1p20V_25C,ss_1p08V_m20C,ff_1p32V_85C
 
-.PHONY: all deps startup plots curves model model-records flow logic synth dividers layout layout-png extracted test check cost crossings margins comparator-budget clean
+.PHONY: all deps startup plots transients curves model model-records flow logic synth dividers layout layout-png extracted test check cost crossings margins comparator-budget ramps montecarlo clean
 
 all: startup
 
@@ -25,6 +28,13 @@ plots: startup
 	signoff sim $(CONFIG) reset_cycle --corner $(TYPICAL) --out build/plots/reset_cycle
 	$(PYTHON) scripts/plot_startup.py build/plots/reset_cycle/spec/reset_cycle/$(TYPICAL)/reset_cycle.dat doc/reset_cycle_tt.png \
 	  --title "reset_cycle bench, $(TYPICAL), extracted core"
+
+# supply transients at the typical corner for the datasheet, run outside ci
+transients: model logic extracted
+	signoff sim -j 2 $(CONFIG) ramp_fast brownout --corner $(TYPICAL) --out build/transients/edges
+	signoff sim -j 2 $(CONFIG) line_step --corner $(TYPICAL) --at iload=100u,5m --out build/transients/line_step
+	$(PYTHON) scripts/plot_transients.py build/transients/edges build/transients/line_step --corner $(TYPICAL) \
+	  --output doc/supply_transients_tt.png
 
 # datasheet curves at the typical corner, run outside ci
 curves: model extracted
@@ -123,6 +133,21 @@ comparator-budget: model extracted
 	  signoff sim benches/comparator_trip.toml comparator_trip --corner $$corner --samples 10 --out build/comparator/trip_$$corner; \
 	done 2>&1 | tee build/comparator.log
 	signoff sim $(CONFIG) comparator_noise --corner $(TYPICAL) --samples 20 --out build/comparator/samples 2>&1 | tee -a build/comparator.log
+
+# start-up at every supply ramp, and at 10 us into 5 mA, run outside ci
+# a figure past its limit is marked in the table, and only a run that cannot be read fails the target
+ramps: model logic extracted
+	for run in $(RAMPS:%=%,100u) 10u,5m; do \
+	  ramp=$${run%,*}; load=$${run#*,}; \
+	  signoff sim -j 4 $(CONFIG) startup --corner $(RAMP_CORNERS) --samples 0 --at ramp=$$ramp --at iload=$$load \
+	    --out build/ramps/ramp_$${ramp}_iload_$$load; \
+	done 2>&1 | tee build/ramps.log
+	$(PYTHON) scripts/ramp_table.py --corners $(RAMP_CORNERS) $(RAMPS:%=build/ramps/ramp_%_iload_100u) build/ramps/ramp_10u_iload_5m
+
+# 30 samples a corner from seed base 1000, a draw apart from ci's, run outside ci
+montecarlo: model logic extracted
+	signoff sim -j 6 $(CONFIG) startup --corner $(SAMPLE_CORNERS) --samples 30 --seed 1000 --out build/montecarlo 2>&1 | tee build/montecarlo.log
+	$(PYTHON) scripts/montecarlo_table.py build/montecarlo --corners $(SAMPLE_CORNERS) --samples 30
 
 clean:
 	rm -rf build

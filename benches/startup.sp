@@ -12,16 +12,18 @@ hutch-vreg start-up and calibration at 0.1 mA
 
 .param vdd=1.2
 .param iload=100u
+.param ramp=10u
+.param tstop={ramp+23u}
 
 * supply ramp and bench reference
-vsupply vin 0 pwl(0 0 10u {vdd})
+vsupply vin 0 pwl(0 0 {ramp} {vdd})
 vreference vref_source 0 dc 0.75
 rreference vref_source vref 10k
 
-* clock and power-on reset from the bench
+* clock, and power-on reset released 0.25 us after the ramp
 vclock clk_source 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
 rclock clk_source clk 1k
-vreset rst_source 0 pwl(0 0 10.25u 0 10.26u {vdd})
+vreset rst_source 0 pwl(0 0 {ramp+0.25u} 0 {ramp+0.26u} {vdd})
 rreset rst_source rst_n 1k
 
 xlogic vin 0 clk rst_n cal_out trim0 trim1 trim2 trim3 trim4 cal_en cal_clk done sar_io
@@ -34,9 +36,9 @@ bload load 0 i={iload}*tanh(max(v(load), 0)/0.05)
 
 * the print step also bounds the time step, and 40 ns ran a fifth to a quarter faster than 10 ns
 * with every figure at tt within 0.1 mV
-* done comes at about 28.5 us, and the calibrated output and the quiescent current are read
-* from 2 to 4 us after it by scripts/startup_figures.py
-.tran 40n 33u
+* done comes about 18.5 us after the ramp, and the calibrated output and the quiescent current are
+* read from 2 to 4 us after it by scripts/startup_figures.py
+.tran 40n {tstop}
 .meas tran vout_peak max v(vout)
 
 .control
