@@ -1,4 +1,3 @@
-import shutil
 import sys
 from pathlib import Path
 
@@ -8,8 +7,20 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import montecarlo_table  # noqa: E402
 import ramp_table  # noqa: E402
 
-RUNS = Path(__file__).resolve().parent / "cases" / "ramp_runs"
+CASES = Path(__file__).resolve().parent / "cases" / "ramp_runs.txt"
 CORNERS = "tt_1p20V_25C,ff_wcs_1p32V_85C"
+
+
+@pytest.fixture
+def runs(tmp_path):
+    """The run folders of tests/cases/ramp_runs.txt, each file there headed by a line '=== path'."""
+    text = CASES.read_text()
+    for block in text.split("=== ")[1:]:
+        name, _, body = block.partition("\n")
+        path = tmp_path / "runs" / name
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(body)
+    return tmp_path / "runs"
 
 
 def table_rows(capsys, argv, script=ramp_table):
@@ -23,8 +34,8 @@ def cells(row):
     return [word.strip() for word in row if word.strip()]
 
 
-def test_known_runs(capsys):
-    rows, heading = table_rows(capsys, [str(RUNS / "slow"), str(RUNS / "heavy"), "--corners", CORNERS])
+def test_known_runs(capsys, runs):
+    rows, heading = table_rows(capsys, [str(runs / "slow"), str(runs / "heavy"), "--corners", CORNERS])
     assert cells(heading.split("  ")) == ["ramp", "corner", "load", "vout_peak (V)", "startup_fall_mv", "vout_cal (V)",
                                          "cal_cycles"]
     assert [cells(row) for row in rows] == [
@@ -35,8 +46,8 @@ def test_known_runs(capsys):
     ]
 
 
-def test_rows_follow_the_folders_and_corners(capsys):
-    rows, _ = table_rows(capsys, [str(RUNS / "heavy"), str(RUNS / "slow"), "--corners", "ff_wcs_1p32V_85C,tt_1p20V_25C"])
+def test_rows_follow_the_folders_and_corners(capsys, runs):
+    rows, _ = table_rows(capsys, [str(runs / "heavy"), str(runs / "slow"), "--corners", "ff_wcs_1p32V_85C,tt_1p20V_25C"])
     assert [cells(row)[:3] for row in rows] == [
         ["1 us", "ff_wcs_1p32V_85C", "5 mA"],
         ["1 us", "tt_1p20V_25C", "5 mA"],
@@ -64,20 +75,19 @@ def test_spice_numbers(number, value):
     ("absent", "tt_1p20V_25C"),
     ("slow", "tt_1p20V_25C,ss_1p08V_m20C"),
 ])
-def test_unreadable_runs_fail(capsys, folder, corners):
-    assert ramp_table.main([str(RUNS / folder), "--corners", corners]) == 1
+def test_unreadable_runs_fail(capsys, runs, folder, corners):
+    assert ramp_table.main([str(runs / folder), "--corners", corners]) == 1
     assert capsys.readouterr().err.startswith("ramp_table: ")
 
 
-def test_run_without_its_log_fails(tmp_path, capsys):
-    shutil.copytree(RUNS / "slow", tmp_path / "slow")
-    (tmp_path / "slow/spec/startup/tt_1p20V_25C_iload_100u_ramp_100u/run.log").unlink()
-    assert ramp_table.main([str(tmp_path / "slow"), "--corners", CORNERS]) == 1
+def test_run_without_its_log_fails(capsys, runs):
+    (runs / "slow/spec/startup/tt_1p20V_25C_iload_100u_ramp_100u/run.log").unlink()
+    assert ramp_table.main([str(runs / "slow"), "--corners", CORNERS]) == 1
     assert "run.log" in capsys.readouterr().err
 
 
-def test_known_samples(capsys):
-    rows, heading = table_rows(capsys, [str(RUNS / "montecarlo"), "--corners", "tt_1p20V_25C,ss_1p08V_m20C", "--samples", "3"],
+def test_known_samples(capsys, runs):
+    rows, heading = table_rows(capsys, [str(runs / "montecarlo"), "--corners", "tt_1p20V_25C,ss_1p08V_m20C", "--samples", "3"],
                                montecarlo_table)
     assert cells(heading.split("  "))[0] == "corner" and cells(heading.split("  "))[-1] == "missed"
     assert [cells(row) for row in rows] == [
@@ -89,6 +99,6 @@ def test_known_samples(capsys):
 
 
 @pytest.mark.parametrize("folder, samples", [("montecarlo", "4"), ("absent", "3"), ("garbled", "1")])
-def test_missing_or_garbled_samples_fail(capsys, folder, samples):
-    assert montecarlo_table.main([str(RUNS / folder), "--corners", "tt_1p20V_25C", "--samples", samples]) == 1
+def test_missing_or_garbled_samples_fail(capsys, runs, folder, samples):
+    assert montecarlo_table.main([str(runs / folder), "--corners", "tt_1p20V_25C", "--samples", samples]) == 1
     assert capsys.readouterr().err.startswith("montecarlo_table: ")
