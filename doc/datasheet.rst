@@ -765,6 +765,128 @@ While reset is held the output sits at its code-16 value, which differs from 0.8
 
 The bias core's own start-up from a clamped zero-current state with the supply up is the bias_restart row. A bench NMOS holds nbias at 0 V through the operating point and is released with a 5 ns edge. The healthy core reaches 0.5 uA within 4 ns of the release at every corner. With its start-up branch left unconnected (the planted fault startup_branch_held_off) the core stays off at ss (under 0.001 uA at the read) and the row fails there. At tt and ff the faulted core still starts, from the off-current of its four ratio units at zero gate voltage (0.8 nA at tt and 30 nA at ff, read from the operating point of the held state), which the PMOS mirror returns into nbias. It reaches 0.5 uA 9.2 us after the release at tt and 0.43 us after it at ff, so the row reads 1.04 and 1.57 uA and passes. These two figures come from scratch runs of the bias_restart deck on a copy of the project with the fault applied, not from a signoff run.
 
+Supply transients
+-----------------
+
+The output is specified for the 10 us supply ramp of the startup bench. Three short decks show how the regulator meets faster supply edges. Each runs it at code 16 from the fixture, without the search, at 0.1 mA unless stated, with the reference through 10 kOhm and the load through its compliance, as in the other benches. ramp_fast ramps vin from zero in 1 us. brownout starts settled, takes vin to 0.8 V in 1 us, holds it there for 10 us and returns it in 1 us, so the supply monitor's ready is low through the dip. line_step moves vin from the corner's supply to 1.08 V over 2 us, then steps it to 1.32 V in 1 us and back in 1 us, at 0.1 and at 5 mA. The dip is read from the start of the falling edge to 5 us after the rising one. No row judges these figures yet. The design that holds the output through these edges is described in the design notes (section Supply edges), and is not part of the regulator yet.
+
+.. list-table:: Supply-edge benches, every block extracted, no mismatch (``make transients`` and runs of the same decks at the other corners, 2026-12-21)
+   :header-rows: 1
+
+   * - Figure
+     - Aim
+     - tt_1p20V_25C
+     - ss_1p08V_m20C
+     - ff_1p32V_85C
+     - ff_wcs_1p32V_85C
+   * - ramp_fast, peak
+     - 0.88 V at most
+     - 1.032 V
+     - 1.014 V
+     - 0.833 V
+     - 0.835 V
+   * - ramp_fast, largest distance from 0.8 V from 5 us after the ramp
+     - 1.5% at most
+     - 0.21%
+     - 1.11%
+     - 0.45%
+     - 0.47%
+   * - brownout, largest distance below the lower of 0.8 V and vin
+     - 100 mV at most
+     - 318 mV
+     - 228 mV
+     - 337 mV
+     - 342 mV
+   * - brownout, peak after the dip
+     - 0.88 V at most
+     - 0.949 V
+     - 0.951 V
+     - 0.967 V
+     - 0.987 V
+   * - brownout, largest distance from 0.8 V from 5 us after vin returns
+     - 1.5% at most
+     - 0.21%
+     - 0.17%
+     - 0.45%
+     - 0.46%
+   * - line_step, rise at 0.1 mA / 5 mA
+     - 100 mV at most
+     - 95.6 / 8.0 mV
+     - 107.2 / 9.6 mV
+     - 82.1 / 7.6 mV
+     - 96.0 / 9.1 mV
+   * - line_step, fall at 0.1 mA / 5 mA
+     - 100 mV at most
+     - 160.5 / 7.8 mV
+     - 181.8 / 9.9 mV
+     - 124.8 / 7.0 mV
+     - 142.3 / 8.6 mV
+
+At 0.1 mA the pass device is in weak inversion, and its gate is tied to vout by Cc and to vin only by Cgs. The light-load tail slews the gate at about 0.17 V/us, slower than these edges, so a supply edge goes straight into the pass device's source-gate voltage. In a fast ramp the reset clamp passes too little to follow the supply, and the boosted OTA then pulls the gate down at ready. In a brown-out the pass device sits in triode in the dip, and the returning supply reaches the output. The aims in the table are the project's for the next version. The peaks, the dip and the line step at 0.1 mA miss them at most corners, and the settled figures meet them.
+
+.. figure:: supply_transients_tt.png
+
+   ramp_fast, brownout and line_step at tt_1p20V_25C, every block extracted (``make transients``, scripts/plot_transients.py). The dotted line is 0.88 V.
+
+``make ramps`` runs the startup bench, with its search, at supply ramps of 1, 10, 30 and 100 us at every corner, and at 10 us into 5 mA, every block extracted and no mismatch (2026-12-21). The table is printed by scripts/ramp_table.py, which marks a figure past the limit of its row (startup_peak 0.88 V, startup_fall 20 mV, calibrated_output 0.788 to 0.812 V).
+
+======  ================  ======  =============  ===============  ============  ==========
+ramp    corner            load    vout_peak (V)  startup_fall_mv  vout_cal (V)  cal_cycles
+======  ================  ======  =============  ===============  ============  ==========
+1 us    tt_1p20V_25C      0.1 mA  1.0337 over    343.24 over      0.7983        19
+1 us    ss_1p08V_m20C     0.1 mA  1.0153 over    506.38 over      0.7981        16
+1 us    ff_1p32V_85C      0.1 mA  0.8328         33.89 over       0.7970        19
+1 us    ff_wcs_1p32V_85C  0.1 mA  0.8344         37.34 over       0.7971        19
+10 us   tt_1p20V_25C      0.1 mA  0.8102         9.52             0.7983        19
+10 us   ss_1p08V_m20C     0.1 mA  0.8152         14.91            0.7981        16
+10 us   ff_1p32V_85C      0.1 mA  0.8115         9.45             0.7970        19
+10 us   ff_wcs_1p32V_85C  0.1 mA  0.8158         13.49            0.7971        19
+30 us   tt_1p20V_25C      0.1 mA  0.8172         39.71 over       0.7983        19
+30 us   ss_1p08V_m20C     0.1 mA  0.8344         33.80 over       0.7981        16
+30 us   ff_1p32V_85C      0.1 mA  0.8128         10.73            0.7970        19
+30 us   ff_wcs_1p32V_85C  0.1 mA  0.8120         9.57             0.7971        19
+100 us  tt_1p20V_25C      0.1 mA  0.8078         34.44 over       0.7983        19
+100 us  ss_1p08V_m20C     0.1 mA  0.8172         17.70            0.7981        16
+100 us  ff_1p32V_85C      0.1 mA  0.8106         8.48             0.7970        19
+100 us  ff_wcs_1p32V_85C  0.1 mA  0.8106         8.08             0.7971        19
+10 us   tt_1p20V_25C      5 mA    0.8039         11.38            0.7979        19
+10 us   ss_1p08V_m20C     5 mA    0.8117         16.74            0.7969        19
+10 us   ff_1p32V_85C      5 mA    0.8074         13.37            0.7997        19
+10 us   ff_wcs_1p32V_85C  5 mA    0.8063         12.76            0.7996        19
+======  ================  ======  =============  ===============  ============  ==========
+
+Only the 10 us ramp is the specification's, and it holds at every corner and into 5 mA. The 1 us ramp peaks at 1.03 V at tt and 1.02 V at ss, the failure of the ramp_fast bench. The 30 us and 100 us ramps fall 34 to 40 mV at tt and ss. At tt the output follows the supply under the reset clamp to 0.817 V at 0.83 V of vin (30 us ramp) or to 0.796 V at 0.80 V (100 us), and then falls to 0.777 V and 0.762 V while vin rises towards ready. The clamp passes about 60 times the OTA's sink current, and that current falls as fb nears vref. The search still ends with the output calibrated in every run.
+
+.. list-table:: ``make montecarlo``: startup bench with 30 mismatch samples at each corner from seed base 1000, which CI does not use, every block extracted, 0.1 mA, 10 us ramp (2026-12-21)
+   :header-rows: 1
+
+   * - Corner
+     - Start-up peak
+     - Start-up fall
+     - Calibrated output
+     - Calibration cycles
+     - Samples that miss a limit
+   * - tt_1p20V_25C
+     - 0.8070 to 0.8303 V
+     - 6.75 to 13.12 mV
+     - 0.7961 to 0.8009 V
+     - 19 to 20
+     - none
+   * - ss_1p08V_m20C
+     - 0.8109 to 0.8289 V
+     - 10.10 to 15.86 mV
+     - 0.7959 to 0.8007 V
+     - 16 to 20
+     - none
+   * - ff_1p32V_85C
+     - 0.8080 to 0.8171 V
+     - 7.96 to 13.36 mV
+     - 0.7946 to 0.7999 V
+     - 19
+     - none
+
+Every sample holds the limits of startup_peak (0.88 V), startup_fall (20 mV), calibrated_output (0.788 to 0.812 V) and calibration_cycles (40). The review's sample 10000027 at ss, which fell 74.9 mV on 94add7d, falls 13.2 mV and peaks at 0.812 V here. Its number no longer names the same draw: the kit draws each device's mismatch as ngspice expands the netlist, and the bench clock's input cell, removed since, stood ahead of the regulator (design notes, section Trim schedule and CI time). The worst fall over the 90 samples is 15.9 mV.
+
 Supply current
 --------------
 

@@ -312,6 +312,73 @@ The runs below are paired runs of the named deck at tt_1p20V_25C, started side b
      - The supply current counts the current that charges the 500 pF load, and vout is still settling after the last trial and the release of the calibration divider. Read over 1 us, the figure is 16.58, 16.95, 17.02 and 17.01 uA from 0.5, 1, 2 and 3 us after done.
      - Kept from 2 to 4 us after done, where the difference is 0.4% of the figure.
 
+Supply edges
+------------
+
+The supply-edge design is not part of the regulator yet. It is kept on the branch supply-edges, because its last version still rings for more than 3 us after cal_en at tt and ff_wcs_1p32V_85C with every block extracted, so that the trim_settle bench refuses its enable segment. The runs below are scratch runs of the ramp_fast, brownout, line_step, startup and trim_settle decks, and two CI runs of that branch, with no mismatch and 0.1 mA unless stated. Most are on the blocks' schematics (``signoff sim --schematic``) on copies of the project with one change each. Figures are given as tt / ss, or at the corner named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Before any change, a line step of 0.24 V in 1 us moved vout by +107 / -182 mV at ss and +96 / -161 mV at tt at 0.1 mA.
+     - At 0.1 mA the pass device is in weak inversion, and the gate is tied to vout by Cc and to vin only by Cgs. The light-load tail slews the gate at about 0.17 V/us, slower than the step, so the step goes straight into vsg.
+     - The gate follower (ip/gate_follower.spice on the branch) puts about 8 x 2.3 pF x dvin/dt into the gate, sourced on a rising supply and sunk on a falling one, from a class-AB input node biased at 0.1 uA. The step moved vout by +35 / -44 mV at ss. Nothing is added to the gate but two drains.
+   * - With the follower alone, a 1 us ramp still peaked at 1.0 V at tt and ss, and slow ramps of 30 and 100 us fell 30 to 40 mV at tt and ss (``make ramps`` on that design).
+     - The reset clamp passed about 60 times the OTA's sink only while fb sat below vref, so vout lagged a fast ramp and the boosted OTA pulled the gate down at ready. In slow ramps the follower's sourced current fought the clamp's pull-down.
+     - The follower's outputs are open until ready. The release path became its own block (ip/soft_start.spice on the branch), described in the rows below.
+   * - A soft start from vref through 250 kOhm on 2 pF, with ss tied to fb until ready, left vout at 0.13 to 0.5 V for 5 us at ss after a 1 us ramp.
+     - The divider's tap tree passes fb through PMOS alone, and lets go of fb below about half a volt of output when slow and cold. ss then pulled the floating fb up to 0.64 V through its gate, and the loop released on a false fb.
+     - The resistor to vref is switched off until ready, and 0.1 uA pulls fb low until ready, so every user of fb reads a low output as low.
+   * - With the reset clamp's PMOS switch between the gate and the diode, the gate did not reach the diode's level in a brown-out at ss.
+     - The diode's node sat near 0.3 V, where a PMOS switch with its gate at 0 V does not conduct when slow and cold.
+     - The switch sits at the diode's vin end, and the pull-down reaches the gate through an NMOS switch.
+   * - A reset clamp whose pass current is 62 to 125 times a constant pull-down of 6 to 24 nbias units carried the 1 us ramp, but let vout follow vin to 0.94 to 0.99 V as a brown-out ended.
+     - In the dip the pass device sits in triode with vout a few millivolts under vin. When vin rises again the same gate voltage passes its whole saturated current.
+     - A pair on fb and vref returns current into the gate once vout nears 0.78 V, so in the dip the pass device carries the load in saturation. The brown-out's peak after the dip fell to 0.82 to 0.86 V.
+   * - With that pair, a 10 us start-up fell 53 mV at tt. More current in the pair made it worse (91 mV at tt and ss with 24 tail units), less current let vout pass the limit (peak 0.86 V and fall 81 mV at ff with 3 tail units).
+     - The pair acts through the clamp diode, which carries only about load / 125 at the limit, so the little loop's pole sits near 0.4 MHz while its crossover lies above it. The limit level also drifted with vin, because the reference side's drain sat at vin and the fb side's at a diode.
+     - The reference side gets a diode load matched to the fb side's. The level then held (fall 4.1 / 4.7 mV, 7.4 mV at ff), and the fb side was made 1.75 times wider for a level near 0.78 V, between a small fall at start-up and a small gap in a brown-out.
+   * - A soft start buffered by a 0.2 uA follower, so that ss would not load fb, fell 85 to 280 mV at start-up and put 7 to 15 mV of offset on the output at ff.
+     - The follower could not track fb before ready at that current, and its two sides sat at different drain voltages.
+     - Dropped for the passive soft start with wide transmission gates and 0.5 pF, whose only load on fb is that capacitance.
+   * - With the supply-ramp boost removed, a 10 us start-up fell 26 mV at tt at the end of the ramp. Switched in at once at ready, the boost made a start-up fall 67 mV at ss.
+     - The follower's input node moves by about n Ut ln(1 + Cd dvin/dt / I0) during a ramp (40 mV at 0.12 V/us) and returns that charge into the gate once the ramp stops, and without the boost the OTA corrects it at its light-load tail. Switched in at once, the boost multiplies the OTA's small imbalance at ready.
+     - The boost is kept, and reaches its switch through 250 kOhm on 2 pF, so it comes in over about 0.5 us after ready. The fall is 5.2 / 4.6 mV, 9.4 mV at ff.
+   * - A brown-out's falling edge took vout about 64 mV down before the supply monitor's ready fell, at tt.
+     - As vin falls the pass device loses drain-source voltage, and with it current, faster than the loop can lower the gate.
+     - The follower's sink was mirrored 9 times against 8 for its source. The dip was 88 / 89 mV, and 92 mV at ff_wcs_1p32V_85C. The extra unit's 0.1 uA of rest current moved the untrimmed output up by about 0.4%.
+   * - With every block extracted, the brown-out dip at ff_wcs_1p32V_85C was 103.7 mV, over its 100 mV, 88 mV of it before ready fell.
+     - The extracted follower injects about 10% less than its schematic, and at the fast corner the falling edge reaches the pass device's low-headroom region while the loop is still in charge.
+     - The sink is mirrored 10 times, two bias units sourced into the source side cancel its extra rest current, and cd is 10% larger (41.1 um square). On the schematic the dip at ff_wcs_1p32V_85C fell from 92.0 to 77.6 mV and the line step's fall rose from 47 to 61 mV at tt. A larger cd alone (20%) raised the dip at tt to 95 mV through the charge the input node returns after the edge.
+   * - The first CI run of the design failed trim_settle at ff_wcs_1p32V_85C: vout crept up by 2.7 mV from 11 to 21 us, and the settling script refused the drifting segment. On the schematic the same corner read 5979 ns for ramp_settle, 1813 ns for enable_settle and 1425 ns for trial_settle, against 3333, 1333 and 1333 ns.
+     - Three causes, found one at a time. The ramp boost's diode lets its 5 pF discharge as 1/t after the ramp, so the OTA's tail kept falling for 10 us, and any steady current into the gate turned into an offset that followed the tail. The follower put such a current there: its sink outputs, at 2 um with their drains near vin when fast and hot, sank about 0.2 uA more than the source side through drain-induced barrier lowering, and its output switches in series left the source side no headroom. And ss, 500 kOhm away from vref, took the input pair's transients as reference steps (trial_settle 840 ns with ss tied to vref). The comparator's tails switching on nbias also moved the follower's rest currents apart at cal_en (enable_settle 1052 ns with the follower disabled).
+     - 0.1 uA drawn from the ramp boost's input, sink outputs at 0.5 / 4 um, the follower's outputs switched by shorting its mirrors' gates, ss tied to vref about 0.7 us after ready, and nbias filtered over about 0.3 us for the follower's bias. On the schematic at ff_wcs_1p32V_85C: 2878, 660 and 838 ns.
+   * - The first filter on the follower's bias (0.5 pF through a 10 um NMOS) let a 1 us ramp peak at 0.90 V at ff and 0.91 V at ff_wcs_1p32V_85C.
+     - The filter's capacitor drew its charge from nbias while the supply ramped, and ready came only with the ramp's end, at 1.32 V.
+     - A quarter of the capacitance through a 40 um device (peak 0.807 V).
+   * - The first CI run also failed startup_fall in two samples at ss (21.0 and 20.2 mV).
+     - The fb bleed of 0.1 uA pulled fb 60 mV under the tap through the tree's PMOS at ss before ready, so at the release fb jumped and the OTA took it for a rise of vout.
+     - 25 nA (fall 13.9 and 11.2 mV in the same two samples, rerun with the bleed alone changed).
+   * - The first CI run read psrr_1m 1.5 dB under the earlier design at ss (10.9 against 12.4 dB, extracted, paired).
+     - With ss 500 kOhm from vref the extracted couplings onto ss and the input pair's capacitance put supply ripple on the reference (0.7 dB), and the follower's own path lags at 1 MHz (0.35 dB).
+     - The bypass of ss. On the schematic, paired with the earlier design, psrr_1m reads 12.3 against 12.2 dB at ss.
+   * - One variant (fb side 1.5 times wider, sink mirrored 8 times) stopped the brownout deck at tt on a too small timestep at vref as ready fell.
+     - Not found. The same deck ran at ss and ff.
+     - Not kept. The design as landed runs the deck at every corner.
+   * - With every block extracted the last version still rings after cal_en: vout moves by about 0.4 mV over 3 us at tt and ff_wcs_1p32V_85C, and the settling script refuses the segment (drift of 0.084 and 0.12 mV in the last 500 ns against 0.083 mV allowed). The brown-out's dip reads 99.0 mV at ff_wcs_1p32V_85C, against 92.5 mV on the schematic. Without the ramp boost's sink the drift is 0.082 mV at tt.
+     - Not found. The schematic of the same design settles after cal_en in 582 ns at tt and 660 ns at ff_wcs_1p32V_85C.
+     - Open. The regulator keeps its earlier blocks, and the three benches run on them (datasheet, section Supply transients).
+   * - With the follower's outputs given a dead zone (1.5 times its bias current subtracted ahead of each output mirror, so that nothing flows into the gate at rest), the enable segment settled in 705 to 797 ns at the four corners on the schematic, but trial_settle read 1502 ns and ramp_settle 3926 ns at ff_wcs_1p32V_85C, and the brown-out's dip 105 to 110 mV.
+     - The dip loses the first part of each edge to the dead zone. The slower trials at ff_wcs_1p32V_85C were not explained.
+     - Not kept.
+   * - With the follower's bias filter made 20 times slower (2.4 pF), the enable segment drifted before cal_en instead, because the filter was still charging 8 us after the ramp. With a switch that charges it until ready besides, the enable segment settled (690 to 821 ns with every block extracted) and the brown-out's dip fell to 80 mV at ff_wcs_1p32V_85C, but ramp_settle read 5.4 to 5.7 us at tt and ff_wcs_1p32V_85C and a 1 us ramp peaked at 0.926 V at ff_wcs_1p32V_85C.
+     - The charging switch loads nbias while the supply ramps, and the follower's bias then moves for microseconds after ready.
+     - Not kept. Scratch runs of the extracted blocks with the filter changed in their netlist alone.
+
 Model
 -----
 

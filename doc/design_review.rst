@@ -168,7 +168,7 @@ The records of a clean CI run of the drawn core (every corner, 10 samples where 
 Review of the plan for supply edges and CI time
 -----------------------------------------------
 
-The records of a clean CI run of the drawn blocks were read for the cost of each bench, and the trim search was worked by hand against the settling of the loop. The findings below were mended in the logic, the benches and the scripts, and no limit was changed.
+The records of a clean CI run of the drawn blocks were read for the cost of each bench, and the trim search was worked by hand against the settling of the loop. The findings below were mended in the logic, the benches and the scripts, and no limit was changed. The supply-edge findings (F16, F19 to F21) came from runs of 94add7d with the startup deck's supply changed, and B6 to B9 from the plan's own review. They are open: the three benches that show them and the targets ``make ramps`` and ``make montecarlo`` are in the project, and the design that mends them is kept on the branch supply-edges until it settles within the trim schedule (design notes, section Supply edges).
 
 .. list-table::
    :header-rows: 1
@@ -194,3 +194,43 @@ The records of a clean CI run of the drawn blocks were read for the cost of each
      - serious
      - The budget is 25 minutes and 180 CPU minutes for the CI work. The clock's edges cost most of the time steps through the input cell that they drove, and the cell was removed. The final run took 51% of the CPU time of 94add7d on the same machine (41% in an earlier run of the same design), where the estimate gave 73%.
      - README, section CI time (``make cost`` on the run folders of a clean CI run)
+   * - F16
+     - A 0.24 V line step in 1 us at 0.1 mA moved the output +107 / -182 mV at ss (8 to 10 mV at 5 mA).
+     - serious
+     - Open. On the branch a gate follower puts about 18 pF x dvin/dt into the pass gate, and the step moves the output by 67 mV at most (extracted).
+     - line_step bench at every corner and both loads (``make transients``; datasheet, section Supply transients)
+   * - F19
+     - A 1 us supply ramp at ss peaked at 1.015 V and then fell to 0.51 V.
+     - serious
+     - Open. On the branch a soft start releases the loop from fb and a reset clamp with an output limit carries the ramp until ready (peak 0.808 V, extracted).
+     - ramp_fast bench at every corner; ``make ramps`` at 1, 10, 30 and 100 us
+   * - F20
+     - A brown-out to 0.8 V with 1 us edges took the output to 0.45 to 0.57 V in the dip and 0.94 to 0.98 V after it.
+     - serious
+     - Open. On the branch the reset clamp's limit holds the pass device saturated at the load through the dip (dip 99 mV at most, peak after 0.867 V, extracted).
+     - brownout bench at every corner
+   * - F21
+     - In an unseen mismatch sample at ss (seed base 1000, sample 10000027) vout followed vin under the clamp to 0.851 V and fell 74.9 mV when the loop took over.
+     - serious
+     - Open. ``make montecarlo`` runs 30 samples at tt, ss and ff from seed base 1000, and its table is in the datasheet.
+     - ``make montecarlo`` (startup bench, 30 samples a corner, seed base 1000)
+   * - B6
+     - A capacitor from vin to the gate as large as Cc would halve the light-load output pole, and an unbiased detector never conducts for a 0.24 V step.
+     - serious
+     - On the branch the follower injects a current from its own class-AB node biased at 0.1 uA, and adds only drains to the gate. Its light-load phase margin was 56.3 to 69.5 degrees on the schematic.
+     - loop_gain at 0.1 mA at every corner and ``make margins``, once the design is in the regulator
+   * - B7
+     - A soft start from the reset value turns the pass device off at release, and a release that waits for vout never comes into 5 mA.
+     - serious
+     - On the branch ss follows fb until ready and then moves to vref. The release stays on ready.
+     - startup_fall and startup_peak; ``make ramps`` with a start-up into 5 mA
+   * - B8
+     - A brown-out to 0.8 V runs for about 10.6 us in the monitor's not-ready state, and the ramp boost came in at once at ready.
+     - serious
+     - On the branch the clamp and its limit set the not-ready state, and the ramp boost reaches its switch through an RC of about 0.5 us.
+     - brownout bench (ready low through the dip)
+   * - B9
+     - A clamp that keeps the gate off the rail in dropout has no room at ss, 1.08 V and 5 mA, where the gate regulates near 0.4 V.
+     - serious
+     - Open. Dropout sensing from vin - vout is not built on the branch either. There the reset clamp and its limit are switched off at ready and leave only drains on the gate.
+     - psrr_1k at every corner and psrr_1k_low_supply; load_step at ss

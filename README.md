@@ -79,7 +79,7 @@ The regulator's run ended in `SIGNOFF OPEN`. Two items stand in `signoff/pending
 
 ## CI time
 
-`.ci/run` on a clean clone of a68d2a3, with ../shared beside it, an empty HOME and CI=true, took 9.5 minutes on this machine's 8 cores and 62.7 CPU minutes (61.4 user, 1.3 system). The later commits change only documents. The same design at 0e8e061, whose settling script read its final values by a plain mean of the samples, took 8.2 minutes and 51.4 CPU minutes half an hour earlier, with every row but the three settling rows equal to the digit. A clean clone of 94add7d, the design before the trim search was set by its settling, run the same way on the same machine earlier the same day, took 18.0 minutes and 123.9 CPU minutes. The machine's speed varies from run to run: the same 94add7d took 37.3 minutes and 256 CPU minutes in an earlier review. By its CPU time, the run of a68d2a3 would take about 35 minutes on 2 cores.
+`.ci/run` on a clean clone of 9e2b0b8, with ../shared beside it, an empty HOME and CI=true, took 11.3 minutes on this machine's 8 cores and 52.8 CPU minutes (51.7 user, 1.0 system), with `make montecarlo` still running beside it for its first few minutes. The later commits change only documents. That commit adds the supply-edge benches, which no row runs yet, and the targets `make transients`, `make ramps` and `make montecarlo`, which run outside CI, so the checks and their runs are those of a68d2a3. A clean clone of a68d2a3 took 9.5 minutes and 62.7 CPU minutes, and one of 94add7d, the design before the trim search was set by its settling, took 18.0 minutes and 123.9 CPU minutes on the same machine the same day. The machine's speed varies from run to run: the same 94add7d took 37.3 minutes and 256 CPU minutes in an earlier review. By CPU time, the run of 9e2b0b8 would take about 30 minutes on 2 cores.
 
 `make cost` (scripts/ci_cost.py) reads the table below from the run folders that `make check` leaves in build/signoff. A run's seconds run from its command file to its log, and they are close to CPU seconds while 8 runs share 8 cores. The seven block configurations run side by side with 8 runs each, so their seconds include waiting for a core. Timepoints are ngspice's own count (rusage) at tt_1p20V_25C: for a68d2a3 from the CI run, and for 94add7d from its decks run again at tt with rusage added, side by side with the new ones.
 
@@ -108,6 +108,8 @@ The project needs the tools of the machine image: ngspice 45 with the IHP SG13G2
 | `make layout` | draws the seven analog blocks into `build/gds` (`make layout-png` also redraws their pictures in `doc/`) |
 | `make crossings`, `make margins`, `make comparator-budget` | runs outside CI, recorded in the datasheet: each block's shortest bench at the crossings of the specification's ranges, the loop gain from 0.1 to 5 mA, and the comparator's noise, preamp offset and trip points |
 | `make plots` | runs the startup and reset_cycle benches at the typical corner and redraws `doc/startup_tt.png` and `doc/reset_cycle_tt.png` |
+| `make transients` | runs the ramp_fast, brownout and line_step benches at the typical corner and redraws `doc/supply_transients_tt.png` |
+| `make ramps`, `make montecarlo` | runs outside CI, recorded in the datasheet: the start-up at supply ramps of 1, 10, 30 and 100 us at every corner and into 5 mA, and the start-up with 30 mismatch samples at tt, ss and ff from seed base 1000 |
 | `make cost` | prints the runs, seconds and timepoints of every bench of the last `make check`, read from its run folders in `build/signoff` |
 | `make curves` | runs the load_step, loop_gain, psrr and model benches and the trim sweep at the typical corner and redraws the datasheet's curves |
 | `make model-records` | runs the model bench at the typical corner, then the long load-step records and the calibration over the whole trim range on the model, and writes `doc/model_records.rst` |
@@ -121,9 +123,9 @@ The project needs the tools of the machine image: ngspice 45 with the IHP SG13G2
 | `rtl/sar_trim.sv` | the start-up trim state machine |
 | `model/regulator.va` | the regulator's Verilog-A model, compiled by OpenVAF |
 | `flow/` | the OpenROAD flow script of the trim logic, its configuration, constraints and notes |
-| `benches/` | ngspice decks: startup, reset_cycle, trim_settle, load_step, loop_gain, psrr, bias_start, bias_restart and comparator_noise for the regulator, ota_gain, bias_core, pass_ratio, fb_codes, cal_ratio, comparator_decisions and monitor_threshold for the drawn blocks alone, comparator_trip with its configuration `comparator_trip.toml` for `make comparator-budget`, with `fixtures.spice` (the 500 pF load and the idle trim code), `logic_io.spice`, which runs the state machine through d_cosim and Icarus behind kit standard cells, `sar_trim_reset.sv`, the Icarus reset test, `model/`, the model bench's characterisation decks and the long records' deck, `trim_sweep.sp`, and `crossings.toml` and `curves.toml`, the configurations run by `make crossings` and `make curves` |
+| `benches/` | ngspice decks: startup, reset_cycle, trim_settle, ramp_fast, brownout, line_step, load_step, loop_gain, psrr, bias_start, bias_restart and comparator_noise for the regulator, ota_gain, bias_core, pass_ratio, fb_codes, cal_ratio, comparator_decisions and monitor_threshold for the drawn blocks alone, comparator_trip with its configuration `comparator_trip.toml` for `make comparator-budget`, with `fixtures.spice` (the 500 pF load and the idle trim code), `logic_io.spice`, which runs the state machine through d_cosim and Icarus behind kit standard cells, `sar_trim_reset.sv`, the Icarus reset test, `model/`, the model bench's characterisation decks and the long records' deck, `trim_sweep.sp`, and `crossings.toml` and `curves.toml`, the configurations run by `make crossings` and `make curves` |
 | `layout/` | one gdstk file a drawn block, which draws it from the kit's own PCells into `build/gds/` (`make layout`), and `common.py`, the device and wiring helpers that they share |
-| `scripts/` | `merge_fingers.py`, which folds the parallel fingers of an extracted netlist into one instance, the divider netlist generator (`ip/feedback_divider.spice` and `ip/cal_divider.spice` are its output, checked by `make check`), the startup and reset_cycle benches' waveform figures, the trim_settle bench's settling figures, the CI cost table, the model bench, the long records, the logic bench, the flow's figures and the datasheet plots |
+| `scripts/` | `merge_fingers.py`, which folds the parallel fingers of an extracted netlist into one instance, the divider netlist generator (`ip/feedback_divider.spice` and `ip/cal_divider.spice` are its output, checked by `make check`), the startup and reset_cycle benches' waveform figures, the trim_settle bench's settling figures, the tables of `make ramps` and `make montecarlo`, the supply-transient plot, the CI cost table, the model bench, the long records, the logic bench, the flow's figures and the datasheet plots |
 | `tests/` | tests of the project's own measurement and netlist code, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the locked limits, the regulator's configuration, one configuration of kind analog for each drawn block, and the list of open items |
 | `doc/` | datasheet, design review, design notes, the datasheet's curves and one picture of each drawn block (written by `make plots`, `make curves` and `make layout-png`), and `model_records.rst`, written by `make model-records` |
