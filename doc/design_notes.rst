@@ -378,6 +378,9 @@ The supply-edge design is not part of the regulator yet. It is kept on the branc
    * - With the follower's bias filter made 20 times slower (2.4 pF), the enable segment drifted before cal_en instead, because the filter was still charging 8 us after the ramp. With a switch that charges it until ready besides, the enable segment settled (690 to 821 ns with every block extracted) and the brown-out's dip fell to 80 mV at ff_wcs_1p32V_85C, but ramp_settle read 5.4 to 5.7 us at tt and ff_wcs_1p32V_85C and a 1 us ramp peaked at 0.926 V at ff_wcs_1p32V_85C.
      - The charging switch loads nbias while the supply ramps, and the follower's bias then moves for microseconds after ready.
      - Not kept. Scratch runs of the extracted blocks with the filter changed in their netlist alone.
+   * - With the follower's outputs made symmetric (8 and 8 units, no bias units sourced, the first capacitor), the enable segment still drifted at tt, ss and ff_wcs_1p32V_85C (0.083, 0.080 and 0.123 mV), and the brown-out's dip rose to 112 mV at ff_wcs_1p32V_85C. With the follower disabled the extracted branch settles after cal_en in 989 ns at ff_wcs_1p32V_85C, but reads 1492 ns for trial_settle and 3683 ns for ramp_settle there.
+     - Two causes remain besides the follower. The ramp boost's input node now discharges linearly through its 0.1 uA sink, and the boost takes about 3 us to die away after the ramp, during which the OTA's offset moves by about 2 mV. The trials at ff_wcs_1p32V_85C are slower by about 190 ns than on the earlier blocks, with the soft start's reference tied to vref, which leaves the drawn gate wiring of the two new blocks and their drains on the gate to look at.
+     - Open.
 
 Model
 -----
