@@ -381,6 +381,9 @@ The supply-edge design is not part of the regulator yet. It is kept on the branc
    * - With the follower's outputs made symmetric (8 and 8 units, no bias units sourced, the first capacitor), the enable segment still drifted at tt, ss and ff_wcs_1p32V_85C (0.083, 0.080 and 0.123 mV), and the brown-out's dip rose to 112 mV at ff_wcs_1p32V_85C. With the follower disabled the extracted branch settles after cal_en in 989 ns at ff_wcs_1p32V_85C, but reads 1492 ns for trial_settle and 3683 ns for ramp_settle there.
      - Two causes remain besides the follower. The ramp boost's input node now discharges linearly through its 0.1 uA sink, and the boost takes about 3 us to die away after the ramp, during which the OTA's offset moves by about 2 mV. The trials at ff_wcs_1p32V_85C are slower by about 190 ns than on the earlier blocks, with the soft start's reference tied to vref, which leaves the drawn gate wiring of the two new blocks and their drains on the gate to look at.
      - Open.
+   * - Taken apart on the extracted branch at ff_wcs_1p32V_85C (trim_settle, each change alone in the netlist): the follower detached from the gate gives ramp_settle 1122 ns and trial_settle 1360 ns; detaching the soft start as well gives 1329 ns; tying ss to vref directly instead gives 1354 ns; leaving out the ramp boost's sink gives 1406 ns.
+     - The earlier blocks settle a trial in 1298 ns there, 2.7% inside the 1333 ns that the trim schedule allows, so any new load on the pass gate or the reference takes the row over. With the follower on the gate but disabled, its two always-on bias units put 0.2 uA into the gate, and the OTA's offset then follows the ramp boost's decay (ramp_settle 3683 ns).
+     - Open. The follower needs outputs with no current at rest that still carry the start of an edge, and the light-load trial settling at ff_wcs_1p32V_85C needs more margin than the trim schedule leaves now.
 
 Model
 -----
