@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-from ramp_table import FIGURES, FORMATS, HEADINGS, BadRun, misses, read_run, rst_table
+from ramp_table import CONFIG, FIGURES, FORMATS, HEADINGS, BadRun, misses, read_run, row_limits, rst_table
 
 
 def sample_runs(out, corner, samples):
@@ -29,20 +29,20 @@ def spread(runs, name):
     return f"{FORMATS[name].format(min(values))} to {FORMATS[name].format(max(values))}"
 
 
-def missed(runs):
+def missed(runs, limits):
     """Each sample that misses a limit with the figures that miss it, and each that failed to give a figure."""
     words = []
     for sample, run in runs.items():
         if any(run[name] is None for name in FIGURES):
             words.append(f"{sample} (failed)")
-        elif names := misses(run):
+        elif names := misses(run, limits):
             words.append(f"{sample} ({', '.join(names)})")
     return "; ".join(words) or "none"
 
 
-def montecarlo_table(corners):
+def montecarlo_table(corners, limits):
     heading = ["corner", "samples", *(HEADINGS[name] for name in FIGURES), "missed"]
-    rows = [[corner, str(len(runs)), *(spread(runs, name) for name in FIGURES), missed(runs)]
+    rows = [[corner, str(len(runs)), *(spread(runs, name) for name in FIGURES), missed(runs, limits)]
             for corner, runs in corners.items()]
     return rst_table(heading, rows)
 
@@ -52,14 +52,16 @@ def main(argv=None):
     parser.add_argument("folder", help="the signoff sim --out folder of the startup bench with samples")
     parser.add_argument("--corners", required=True, help="the corners that it holds, with commas between them")
     parser.add_argument("--samples", type=int, required=True, help="the samples that each corner holds")
+    parser.add_argument("--config", default=CONFIG, help="the configuration whose rows give the limits")
     args = parser.parse_args(argv)
     try:
+        limits = row_limits(args.config)
         corners = {corner: {sample: read_run(folder) for sample, folder in sample_runs(args.folder, corner, args.samples).items()}
                    for corner in args.corners.split(",")}
     except BadRun as error:
         print(f"montecarlo_table: {error}", file=sys.stderr)
         return 1
-    print(montecarlo_table(corners))
+    print(montecarlo_table(corners, limits))
     return 0
 
 

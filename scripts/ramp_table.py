@@ -6,11 +6,13 @@ import argparse
 import math
 import re
 import sys
+import tomllib
 from pathlib import Path
 
-PEAK_MAX = 0.88
-FALL_MAX_MV = 20.0
-CAL_RANGE = (0.788, 0.812)
+CONFIG = "signoff/hutch_vreg.toml"
+
+# the row that judges each figure in CI
+ROWS = {"vout_peak": "startup_peak", "startup_fall_mv": "startup_fall", "vout_cal": "calibrated_output"}
 
 FIGURES = ("vout_peak", "startup_fall_mv", "vout_cal", "cal_cycles")
 FORMATS = {"vout_peak": "{:.4f}", "startup_fall_mv": "{:.2f}", "vout_cal": "{:.4f}", "cal_cycles": "{:.0f}"}
@@ -98,23 +100,40 @@ def corner_run(out, corner):
     return found[0]
 
 
-def misses(run):
+def row_limits(config=CONFIG):
+    """{figure: (least, most)} from the rows of the configuration and the file that it includes, whose path
+    is the project root's, the folder above the configuration's."""
+    path = Path(config)
+    try:
+        data = tomllib.loads(path.read_text())
+        rows = data.get("spec", [])
+        if "include" in data:
+            rows += tomllib.loads((path.resolve().parents[1] / data["include"]).read_text()).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BadRun(f"{config}: {error}") from None
+    found = {row.get("name"): row for row in rows}
+    missing = [name for name in ROWS.values() if name not in found]
+    if missing:
+        raise BadRun(f"{config}: no row {' or '.join(missing)}")
+    return {figure: (found[name].get("min", -math.inf), found[name].get("max", math.inf)) for figure, name in ROWS.items()}
+
+
+def misses(run, limits):
     """The figures of a run that miss their limits, each with over or under."""
     missed = {}
-    if run["vout_peak"] is not None and run["vout_peak"] > PEAK_MAX:
-        missed["vout_peak"] = "over"
-    if run["startup_fall_mv"] is not None and run["startup_fall_mv"] > FALL_MAX_MV:
-        missed["startup_fall_mv"] = "over"
-    if run["vout_cal"] is not None and not CAL_RANGE[0] <= run["vout_cal"] <= CAL_RANGE[1]:
-        missed["vout_cal"] = "under" if run["vout_cal"] < CAL_RANGE[0] else "over"
+    for name, (least, most) in limits.items():
+        if run[name] is not None and run[name] < least:
+            missed[name] = "under"
+        elif run[name] is not None and run[name] > most:
+            missed[name] = "over"
     return missed
 
 
-def cell(run, name):
+def cell(run, name, limits):
     if run[name] is None:
         return "failed"
     text = FORMATS[name].format(run[name])
-    mark = misses(run).get(name)
+    mark = misses(run, limits).get(name)
     return f"{text} {mark}" if mark else text
 
 
@@ -128,9 +147,10 @@ def rst_table(heading, rows):
     return "\n".join([rule, line(heading), rule, *map(line, rows), rule])
 
 
-def ramp_table(runs):
+def ramp_table(runs, limits):
     heading = ["ramp", "corner", "load", *(HEADINGS[name] for name in FIGURES)]
-    rows = [[f"{run['ramp'] * 1e6:g} us", run["corner"], f"{run['load'] * 1e3:g} mA", *(cell(run, name) for name in FIGURES)]
+    rows = [[f"{run['ramp'] * 1e6:g} us", run["corner"], f"{run['load'] * 1e3:g} mA",
+             *(cell(run, name, limits) for name in FIGURES)]
             for run in runs]
     return rst_table(heading, rows)
 
@@ -139,14 +159,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folders", nargs="+", help="signoff sim --out folders of the startup bench, a row of each corner")
     parser.add_argument("--corners", required=True, help="the corners that every folder holds, with commas between them")
+    parser.add_argument("--config", default=CONFIG, help="the configuration whose rows give the limits")
     args = parser.parse_args(argv)
     try:
+        limits = row_limits(args.config)
         runs = [read_run(corner_run(folder, corner)) | {"corner": corner}
                 for folder in args.folders for corner in args.corners.split(",")]
     except BadRun as error:
         print(f"ramp_table: {error}", file=sys.stderr)
         return 1
-    print(ramp_table(runs))
+    print(ramp_table(runs, limits))
     return 0
 
 

@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -9,6 +10,7 @@ import ramp_table  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases" / "ramp_runs.txt"
 CORNERS = "tt_1p20V_25C,ff_wcs_1p32V_85C"
+CONFIG = Path(__file__).resolve().parents[1] / "signoff" / "hutch_vreg.toml"
 
 
 @pytest.fixture
@@ -24,7 +26,7 @@ def runs(tmp_path):
 
 
 def table_rows(capsys, argv, script=ramp_table):
-    assert script.main(argv) == 0
+    assert script.main([*argv, "--config", str(CONFIG)]) == 0
     lines = capsys.readouterr().out.rstrip("\n").split("\n")
     assert lines[0] == lines[2] == lines[-1] and set(lines[0]) == {"=", " "}
     return [line.split("  ") for line in lines[3:-1]], lines[1]
@@ -56,11 +58,26 @@ def test_rows_follow_the_folders_and_corners(capsys, runs):
     ]
 
 
+def test_limits_come_from_the_rows():
+    assert ramp_table.row_limits(CONFIG) == {"vout_peak": (-math.inf, 0.88), "startup_fall_mv": (-math.inf, 20),
+                                             "vout_cal": (0.788, 0.812)}
+
+
+def test_config_without_a_row_fails(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    config = tmp_path / "signoff" / "short.toml"
+    config.write_text('[[spec]]\nname = "startup_peak"\nmax = 0.88\n')
+    with pytest.raises(ramp_table.BadRun, match="no row startup_fall or calibrated_output"):
+        ramp_table.row_limits(config)
+
+
 def test_limits_are_at_their_edges():
+    limits = ramp_table.row_limits(CONFIG)
     run = {"vout_peak": 0.88, "startup_fall_mv": 20.0, "vout_cal": 0.788, "cal_cycles": 19}
-    assert ramp_table.misses(run) == {}
-    assert ramp_table.misses(run | {"vout_peak": 0.8801, "vout_cal": 0.8121}) == {"vout_peak": "over", "vout_cal": "over"}
-    assert ramp_table.misses(run | {"startup_fall_mv": 20.01, "vout_cal": 0.7879}) == {"startup_fall_mv": "over",
+    assert ramp_table.misses(run, limits) == {}
+    assert ramp_table.misses(run | {"vout_peak": 0.8801, "vout_cal": 0.8121}, limits) == {"vout_peak": "over",
+                                                                                          "vout_cal": "over"}
+    assert ramp_table.misses(run | {"startup_fall_mv": 20.01, "vout_cal": 0.7879}, limits) == {"startup_fall_mv": "over",
                                                                                       "vout_cal": "under"}
 
 
@@ -76,13 +93,13 @@ def test_spice_numbers(number, value):
     ("slow", "tt_1p20V_25C,ss_1p08V_m20C"),
 ])
 def test_unreadable_runs_fail(capsys, runs, folder, corners):
-    assert ramp_table.main([str(runs / folder), "--corners", corners]) == 1
+    assert ramp_table.main([str(runs / folder), "--corners", corners, "--config", str(CONFIG)]) == 1
     assert capsys.readouterr().err.startswith("ramp_table: ")
 
 
 def test_run_without_its_log_fails(capsys, runs):
     (runs / "slow/spec/startup/tt_1p20V_25C_iload_100u_ramp_100u/run.log").unlink()
-    assert ramp_table.main([str(runs / "slow"), "--corners", CORNERS]) == 1
+    assert ramp_table.main([str(runs / "slow"), "--corners", CORNERS, "--config", str(CONFIG)]) == 1
     assert "run.log" in capsys.readouterr().err
 
 
@@ -100,5 +117,6 @@ def test_known_samples(capsys, runs):
 
 @pytest.mark.parametrize("folder, samples", [("montecarlo", "4"), ("absent", "3"), ("garbled", "1")])
 def test_missing_or_garbled_samples_fail(capsys, runs, folder, samples):
-    assert montecarlo_table.main([str(runs / folder), "--corners", "tt_1p20V_25C", "--samples", samples]) == 1
+    assert montecarlo_table.main([str(runs / folder), "--corners", "tt_1p20V_25C", "--samples", samples,
+                                  "--config", str(CONFIG)]) == 1
     assert capsys.readouterr().err.startswith("montecarlo_table: ")
