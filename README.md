@@ -79,7 +79,7 @@ The regulator's run ended in `SIGNOFF OPEN`. Two items stand in `signoff/pending
 
 ## CI time
 
-`.ci/run` on a clean clone of ae59662, with ../shared beside it, an empty HOME and CI=true, took 7.8 minutes on this machine's 8 cores and 48.4 CPU minutes (47.4 user, 1.0 system). The later commits change only documents. An earlier run of 9e2b0b8 took 11.3 minutes and 52.8 CPU minutes with `make montecarlo` running beside it. These commits add the supply-edge benches, which no row runs yet, and the targets `make transients`, `make ramps` and `make montecarlo`, which run outside CI, so the checks and their runs are those of a68d2a3. A clean clone of a68d2a3 took 9.5 minutes and 62.7 CPU minutes, and one of 94add7d, the design before the trim search was set by its settling, took 18.0 minutes and 123.9 CPU minutes on the same machine the same day. The machine's speed varies from run to run: the same 94add7d took 37.3 minutes and 256 CPU minutes in an earlier review. By CPU time, the run of ae59662 would take about 25 minutes on 2 cores.
+`.ci/run` on a clean clone of 4ef64d1, with ../shared beside it, an empty HOME and CI=true, took 10.1 minutes on this machine's 8 cores and 64.0 CPU minutes (62.6 user, 1.4 system). The later commits change only documents. A run of ae59662, before the ramp and sample tables read their limits from the configuration, took 7.8 minutes and 48.4 CPU minutes, and one of 9e2b0b8 took 11.3 minutes and 52.8 CPU minutes with `make montecarlo` running beside it. These commits add the supply-edge benches, which no row runs yet, and the targets `make transients`, `make ramps` and `make montecarlo`, which run outside CI, so the checks and their runs are those of a68d2a3. A clean clone of a68d2a3 took 9.5 minutes and 62.7 CPU minutes, and one of 94add7d, the design before the trim search was set by its settling, took 18.0 minutes and 123.9 CPU minutes on the same machine the same day. The machine's speed varies from run to run: the same 94add7d took 37.3 minutes and 256 CPU minutes in an earlier review. By CPU time, the run of 4ef64d1 would take about 32 minutes on 2 cores, and that of ae59662 about 25.
 
 `make cost` (scripts/ci_cost.py) reads the table below from the run folders that `make check` leaves in build/signoff. A run's seconds run from its command file to its log, and they are close to CPU seconds while 8 runs share 8 cores. The seven block configurations run side by side with 8 runs each, so their seconds include waiting for a core. Timepoints are ngspice's own count (rusage) at tt_1p20V_25C: for a68d2a3 from the CI run, and for 94add7d from its decks run again at tt with rusage added, side by side with the new ones.
 
