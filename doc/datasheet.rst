@@ -720,7 +720,7 @@ The sum is within the 1.0% that the calibrated output is held to on the drawn bl
 Start-up
 --------
 
-Until the supply monitor's ready rises, the pass gate is clamped one diode drop below vin by two pass fingers. The OTA pulls the gate down while vout is below its target, and the clamp then passes about 60 times the OTA's sink current, more than the 0.1 mA load, so vout rises with the supply ramp and stays below it by the pass device's drop. On the 10 us ramp ready rises at 0.91 to 0.94 V of vin, the static threshold of about 0.91 V plus the comparator's delay (7.1 us into the ramp at ff, 7.7 us at tt and 8.4 us at ss, in scratch runs of the whole circuit). The clamp is then released and the supply-ramp boost adds about 30 uA to the OTA tail for the rest of the ramp. In the same scratch runs vout runs 4 to 8 mV above its final value until the ramp ends and settles within about 1 us. It comes within a tenth of a code (0.33 mV) of its code-16 value 1.2 to 2.8 us after the ramp ends (row ramp_settle). Without mismatch the peak is 0.810 V at tt, 0.815 V at ss, 0.812 V at ff and 0.816 V at ff_wcs_1p32V_85C, and the largest fall below the running maximum before the first comparison is 9.5, 14.9, 9.5 and 13.5 mV (startup bench, every block extracted, the run of the Results section). The figures with mismatch are in the Results table.
+Until the supply monitor's ready rises, the pass gate is clamped one diode drop below vin by two pass fingers. The OTA pulls the gate down while vout is below its target, and the clamp then passes about 60 times the OTA's sink current, more than the 0.1 mA load, so vout rises with the supply ramp and stays below it by the pass device's drop. On the 10 us ramp ready rises at 0.91 to 0.94 V of vin, the static threshold of about 0.91 V plus the comparator's delay (7.1 us into the ramp at ff, 7.7 us at tt and 8.4 us at ss, in scratch runs of the whole circuit). The clamp is then released and the supply-ramp boost adds about 30 uA to the OTA tail for the rest of the ramp. In the same scratch runs vout runs 4 to 8 mV above its final value until the ramp ends and settles within about 1 us. It comes within a tenth of a code (0.33 mV) of its code-16 value 1.2 to 2.8 us after the ramp ends (row ramp_settle). Without mismatch the peak is 0.810 V at tt, 0.815 V at ss, 0.812 V at ff and 0.816 V at ff_wcs_1p32V_85C, and the largest fall below the running maximum before the first comparison is 9.5, 14.9, 9.5 and 13.5 mV (startup bench, every block extracted, the run of the Results section). The figures with mismatch are in the Results table. On the other ramps of ``make ramps`` the fall passes startup_fall's 20 mV at some corners (section Supply transients), and on the 10 us ramp it fails that row with fast NMOS and slow PMOS at -20 C, and when the reference rises with the supply instead of being present before the ramp, cases that the project's benches do not run.
 
 The state machine does not touch the loop. While rst_n is low it holds code 16, and the output is regulated there for as long as reset lasts. The reset_cycle bench shows this at every corner: rst_n is held until 50 us after the ramp, the search runs, and once calibrated rst_n is taken low for 20 us and released again, so a second search runs.
 

@@ -1,6 +1,6 @@
 # hutch-vreg
 
-hutch-vreg is an output-capacitorless low-dropout regulator for the always-on domain of a wearable sensor hub, built in IHP SG13G2 with sg13_lv devices only. It delivers 0.8 V at 0.1 to 5 mA from a 1.08 to 1.32 V supply into an on-chip load of 500 pF, and trims its own output at power-up against a 0.75 V reference. A three-current-mirror OTA with an NMOS input pair drives a PMOS pass device. A one-finger replica of the 125-finger pass device feeds its current back into the OTA tail (adaptive current-boost bias), so the tail is a few microamps at light load and grows with the load and during fast steps. Until a supply monitor finds the supply above about 0.91 V, the pass gate is clamped one diode drop below the supply, and while the supply ramps the monitor adds a boost to the OTA tail, so the output rises with the ramp and never falls back. The output is regulated whenever the supply is up, however long the power-on reset lasts. A state machine trims the feedback divider by a successive-approximation search at start-up, then powers the comparator down.
+hutch-vreg is an output-capacitorless low-dropout regulator for the always-on domain of a wearable sensor hub, built in IHP SG13G2 with sg13_lv devices only. It delivers 0.8 V at 0.1 to 5 mA from a 1.08 to 1.32 V supply into an on-chip load of 500 pF, and trims its own output at power-up against a 0.75 V reference. A three-current-mirror OTA with an NMOS input pair drives a PMOS pass device. A one-finger replica of the 125-finger pass device feeds its current back into the OTA tail (adaptive current-boost bias), so the tail is a few microamps at light load and grows with the load and during fast steps. Until a supply monitor finds the supply above about 0.91 V, the pass gate is clamped one diode drop below the supply, and while the supply ramps the monitor adds a boost to the OTA tail, so on the specified 10 us ramp the output rises with the supply and falls back by at most 17.4 mV at the listed corners over their mismatch samples (startup_fall, extracted). The output is regulated whenever the supply is up, however long the power-on reset lasts. A state machine trims the feedback divider by a successive-approximation search at start-up, then powers the comparator down.
 
 ## Block diagram
 
