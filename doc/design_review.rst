@@ -218,7 +218,7 @@ The records of a clean CI run of the drawn blocks were read for the cost of each
      - README: "never falls back". False on 1, 30, 100 us ramps; at fast NMOS, slow PMOS, -20 C; with a supply-tracking reference.
      - minor
      - Narrowed to the 10 us ramp at listed corners.
-     - ``make ramps``; other cases not run
+     - startup_fall; ``make ramps``; other cases not run
    * - B6
      - A capacitor from vin to the gate as large as Cc would halve the light-load output pole, and an unbiased detector never conducts for a 0.24 V step.
      - serious
